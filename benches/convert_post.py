@@ -107,6 +107,9 @@ def count_rechecks(table, supply):
     enable = column(table, "cen")
     threshold = supply / 2
     starts = rising_edges(time, track, threshold)
+    # the first conversion tracks from reset, with no rising edge of trk
+    if track[0] > threshold:
+        starts.insert(0, time[0])
     counts = []
     for start in starts:
         end = start + CYCLES * CYCLE_NS * 1e-9

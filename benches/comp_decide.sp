@@ -1,0 +1,65 @@
+* comp_decide: sar_comp strobe delay and decision time for a 0.25 LSB input of either sign
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/sar_bias.spice
+.include spice/sar_comp.spice
+.param vdd=1.8 dvdd=1.8 vref=1.2
+.param lsb4=1.17m big=50m
+
+* supplies and reference
+vsup sup 0 {vdd}
+rsup sup vdda 1
+vdsup dsup 0 {dvdd}
+vref_src refsrc 0 {vref}
+rref refsrc vref 10
+
+* logic inputs through 50 ohm, bias out of power-down at 50 ns
+vclk clksrc 0 pulse(0 {dvdd} 25n 0.5n 0.5n 15.125n 31.25n)
+rclk clksrc clk 50
+rcen dsup cen 50
+vpda pdasrc 0 pulse({dvdd} 0 50n 0.5n 0.5n 10u 20u)
+rpda pdasrc pda 50
+
+* top driven through the array switch, 3 ns after each rising edge
+* cycles start at 400, 431.25, 462.5 and 493.75 ns, and each small input follows a large one of the other sign
+vtop topsrc 0 pwl(0 {vref+big} 434.25n {vref+big} 434.75n {vref-lsb4} 465.5n {vref-lsb4} 466n {vref-big}
++ 496.75n {vref-big} 497.25n {vref+lsb4})
+rtop topsrc top 2k
+ctop top 0 0.5p
+
+xbias pda vbn vdda 0 sar_bias
+xcomp vref top clk cen q vbn pda vdda 0 sar_comp
+cq q 0 10f
+
+.tran 20p 530n
+.save v(sup) v(dsup) v(clk) v(q) v(xcomp.lclk)
+
+.control
+set num_threads=1
+run
+meas tran vddv find v(sup) at=1n
+meas tran dvddv find v(dsup) at=1n
+let half = vddv/2
+let dhalf = dvddv/2
+let t1 = 431n
+let t3 = 493.5n
+
+* strobe after the rising edge of each small-input cycle
+meas tran strobe1 trig v(clk) val=$&dhalf rise=1 td=$&t1 targ v(xcomp.lclk) val=$&half rise=1 td=$&t1
+meas tran strobe3 trig v(clk) val=$&dhalf rise=1 td=$&t3 targ v(xcomp.lclk) val=$&half rise=1 td=$&t3
+
+* q must move from 0 to 1 in cycle 1 and from 1 to 0 in cycle 3
+meas tran decide1 trig v(xcomp.lclk) val=$&half rise=1 td=$&t1 targ v(q) val=$&half rise=1 td=$&t1
+meas tran decide3 trig v(xcomp.lclk) val=$&half rise=1 td=$&t3 targ v(q) val=$&half fall=1 td=$&t3
+
+* q just before and 1 ns after the rising edge that samples it
+meas tran q1early find v(q) at=462.3n
+meas tran q1late find v(q) at=463.5n
+meas tran q3early find v(q) at=524.8n
+meas tran q3late find v(q) at=526n
+
+let correct = (q1early gt half) * (q1late gt half) * (q3early lt half) * (q3late lt half)
+let strobe_ns = 1e9*max(strobe1, strobe3)
+let decide_ns = 1e9*max(decide1, decide3)
+print correct strobe_ns decide_ns
+.endc
+.end

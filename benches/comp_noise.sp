@@ -1,0 +1,49 @@
+* comp_noise: sar_comp preamp input noise (an estimate from .noise), its current and the capacitance on inn
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/sar_bias.spice
+.include spice/sar_comp.spice
+.param vdd=1.8 dvdd=1.8 vref=1.2
+
+* supplies and reference
+vsup sup 0 {vdd}
+rsup sup vdda 1
+vbias vdda vdda_bias 0
+vcomp vdda vdda_comp 0
+vref_src refsrc 0 {vref}
+rref refsrc vref 10
+
+* inn from its own copy of vref, clk and cen held low so the latch stays in reset
+vinn innsrc 0 dc {vref} ac 1
+rinn innsrc inn 10
+vlow low 0 0
+rclk low clk 50
+rcen low cen 50
+rpda low pda 50
+
+xbias pda vbn vdda_bias 0 sar_bias
+xcomp vref inn clk cen q vbn pda vdda_comp 0 sar_comp
+cq q 0 10f
+
+.control
+set num_threads=1
+op
+let preamp_ua = i(vcomp)*1e6
+set preamp_ua = $&preamp_ua
+
+* gain at 1 kHz and capacitance on inn at 10 MHz
+ac lin 1 1k 1k
+let gain_lf = mag(v(xcomp.pop) - v(xcomp.pon))
+set gain_lf = $&gain_lf
+ac lin 1 10meg 10meg
+let cin_ff = imag(-i(vinn)/v(inn))/(2*pi*frequency)*1e15
+set cin_ff = $&cin_ff
+
+* Output noise is integrated from 1 kHz, below which 1/f noise acts as offset drift, to 10 GHz, far past the
+* preamp pole, and referred to inn by the low-frequency gain. The latch adds little after that gain.
+noise v(xcomp.pop, xcomp.pon) vinn dec 20 1k 10g
+let noise_uv = onoise_total/$gain_lf*1e6
+let preamp_ua = $preamp_ua
+let cin_ff = $cin_ff
+print preamp_ua cin_ff noise_uv
+.endc
+.end

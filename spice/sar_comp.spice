@@ -1,0 +1,68 @@
+* sar_comp: preamp, StrongARM latch and output latch with a delayed, gated strobe
+
+.subckt sar_comp inp inn clk cen q vbn pda vdda vssa
+
+* preamp
+xmtail ptail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 9x sar_bias xmn1, 19 uA at tt
+xmin1 pon inp ptail vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.5 uA/um, gm/ID 15, matched to xmin2
+xmin2 pop inn ptail vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.7 fF cgg/um, 2.3 fF on top with Miller
+xrl1 vdda pon vssa sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm, output near vdda - 0.5 V
+xrl2 vdda pop vssa sky130_fd_pr__res_high_po_0p35 l=50 $ matched to xrl1
+xcl1 pon vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, pole near 140 MHz bounds the noise the latch sees
+xcl2 pop vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcl1
+
+* StrongARM latch
+xmlt ltail lclk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast discharge of da, db
+xmli1 da pop ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 mV offset, divided by the preamp gain
+xmli2 db pon ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmli1
+xmln1 la lb da vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+xmln2 lb la db vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+xmlp1 la lb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+xmlp2 lb la vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+xmlr1 la lclk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset within 1 ns
+xmlr2 lb lclk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset within 1 ns
+xmlr3 da lclk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clears da, db so no decision is remembered
+xmlr4 db lclk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clears da, db so no decision is remembered
+
+* output latch
+* la and lb see identical inverters, because a load that follows the stored state gives the latch memory
+xmsap sa la vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xmrap
+xmsan sa la vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmrap ra lb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xmsap
+xmran ra lb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmqp1 q1 pda vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of three, 3x minimum
+xmqp2 q2 qb q1 vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of three, 3x minimum
+xmqp3 q ra q2 vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stack of three, 3x minimum
+xmqn1 q ra vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmqn2 q qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmqn3 q pda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ q = 0 in power-down
+xmrp1 r1 sa vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
+xmrp2 qb q r1 vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
+xmrn1 qb sa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmrn2 qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* enable, low in power-down
+xmip pdab pda vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmin pdab pda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmep1 enb cen vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmep2 enb pdab vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmen1 enb cen en1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
+xmen2 en1 pdab vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, twice minimum
+
+* strobe delay
+* The delay node rises through xrd and xcd after the falling clock edge and falls at once on the rising edge,
+* so the strobe lands about 4.5 ns after the falling edge and the latch resets as the next cycle starts.
+xmdp1 dp1 enb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3 kohm, small against xrd
+xmdp2 dp2 clk dp1 vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3 kohm, small against xrd
+xrd dp2 cd vssa sky130_fd_pr__res_high_po_0p35 l=40 $ 41 kohm, with xcd RC 5.5 ns
+xcd cd vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 134 fF, sets the delay with xrd
+xmdn1 cd clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ discharges xcd within 0.3 ns
+xmdn2 cd enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds cd low while disabled
+
+* latch clock buffer
+xmbp1 lclkb cd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, limits crowbar on the slow edge
+xmbn1 lclkb cd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, limits crowbar on the slow edge
+xmbp2 lclk lclkb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 11 fF of latch gates in 0.1 ns
+xmbn2 lclk lclkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 11 fF of latch gates in 0.1 ns
+
+.ends sar_comp
