@@ -1,0 +1,49 @@
+# gist-sar: netlists, controller, benches and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists tables convert wake power pd startup blocks pytest test clean
+
+all: netlists ctrl-cosim
+
+include mk/ctrl.mk
+
+# generated netlists, committed beside their generators
+netlists: spice/sar_array.spice spice/sar_drivers.spice spice/gist_sar.spice
+
+spice/sar_array.spice: tools/gen_array.py
+	$(PYTHON) tools/gen_array.py --out $@
+
+spice/sar_drivers.spice: tools/gen_drivers.py
+	$(PYTHON) tools/gen_drivers.py --out $@
+
+spice/gist_sar.spice: tools/gen_top.py
+	$(PYTHON) tools/gen_top.py --out $@
+
+# gm/ID, Ron and delay tables at tt, ss and ff
+tables:
+	$(PYTHON) tools/sizing_tables.py --out build/tables
+
+# whole converter at tt on the nine code-centre inputs
+convert: all
+	$(SIGNOFF) sim signoff/gist_sar.toml convert --corner tt
+
+wake power pd: all
+	$(SIGNOFF) sim signoff/gist_sar.toml $@ --corner $(if $(filter pd,$@),ff,tt)
+
+startup:
+	$(SIGNOFF) sim signoff/gist_sar.toml startup --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: all pytest ctrl-bench ctrl-reset
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+* wake: power-down release with the bias nodes discharged, converting at once
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/sar_array.spice
+.include spice/sar_bootstrap.spice
+.include spice/sar_drivers.spice
+.include spice/sar_comp.spice
+.include spice/sar_bias.spice
+.include spice/gist_sar.spice
+
+.param vdd=1.8 dvdd=1.8 vref=1.2
+.param lsb={vref/256}
+.param vwake=128.5
+* The converter sits in power-down from the start, so every bias node takes the level that power-down leaves.
+.param trel=300n period=31.25n
+
+* supplies and reference
+vsup sup 0 {vdd}
+rsup sup vdda 1
+vlogic logic 0 {dvdd}
+rlogic logic dvdd 1
+vrefsrc refsrc 0 {vref}
+rref refsrc vref 10
+vgnd vssa 0 0
+vdgnd dvss 0 0
+
+* mid-scale input
+vinsrc insrc 0 {vwake*lsb}
+rin insrc vin 100
+
+* clock, reset and power-down
+vclk clksrc 0 pulse(0 {dvdd} {period-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
+rclk clksrc clk 50
+vrst rstsrc 0 pwl(0 0 10n 0 10.5n {dvdd})
+rrst rstsrc rst_n 50
+vpd pdsrc 0 pwl(0 {dvdd} {trel} {dvdd} {trel+0.5n} 0)
+rpd pdsrc pd 50
+
+xdut vdda vssa dvdd dvss vref vin clk rst_n pd
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid gist_sar
+
+cdout0 dout0 0 5f
+cdout1 dout1 0 5f
+cdout2 dout2 0 5f
+cdout3 dout3 0 5f
+cdout4 dout4 0 5f
+cdout5 dout5 0 5f
+cdout6 dout6 0 5f
+cdout7 dout7 0 5f
+cdvalid dvalid 0 5f
+
+.tran 0.1n 3.4u
+.save v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(pd)
+
+.control
+set num_threads=1
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+wrdata wake.dat dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pd
+.endc
+.end

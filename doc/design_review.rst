@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work, from the specification and the plan alone, and a second reading
+of the plan added cases C1 to C4. Each row gives the failing case, its severity, what the design does about it
+and the test or run that shows it. A run named here that is not built yet is on the pending list
+(``signoff/pending``) and says so in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - At ss, -40 C and 1.62 V a bottom-plate leg gated from vdda is hundreds of kohm near vin = 0.9 V, so a
+       2 pF group keeps its old charge through tracking.
+     - serious
+     - Every group's vbus leg is a thin-oxide NMOS on the boosted gate ``vg`` with its bulk on vbus, and vbus
+       is pulled to vssa outside tracking.
+     - ``leg_track`` bench at ss (vin 0 to 1.2 V in 50 mV steps, worst group error at the sampling instant);
+       convert at ss with 179.5 LSB right after 204.5 LSB (the order of the nine inputs).
+   * - R2
+     - The array's half of a step did not close at ss, so input 153.5 LSB came out one code high.
+     - serious
+     - The latch strobes about 65% into the cycle from a gate-delayed clock, the step is budgeted per half at
+       ss, and the bridges carry the controller's clock-to-output delay (2.5 ns).
+     - ``make residue`` (convert at ss at 153.5 and 179.5 LSB printing the residue on ``top`` at every strobe,
+       recorded in ``doc/runs/residue_ss.txt``); ``comp_decide`` at every corner. The D12 strobe sweep is not
+       built yet (pending).
+   * - R3
+     - Driver leakage alone could reach the 2 uA power-down limit at ff, 85 C.
+     - serious
+     - Static logic on vdda is pfet_01v8_hvt, break-before-make is made once for all groups, at most 8 devices
+       a group.
+     - ``pd`` bench at ff, current per block after code 255 and after code 0; ``drivers_leak`` bench.
+   * - R4
+     - Tracking was shorter than its budget, on units larger than stated.
+     - moderate
+     - Input path at most 550 ohm, settling 0.25 LSB in 60 ns on 15.7 pF.
+     - ``boot_ron`` and ``leg_track`` at ss; convert at ss (25.5 LSB after 128.5, 230.5 after 25.5).
+   * - R5
+     - Charge carried by ``top`` between the arrays shifts the next decision more than first stated.
+     - moderate
+     - Ctop at most Cu/16 (minimum top switches, a small comparator input), and the model carries the charge.
+     - Not built yet: the model's Ctop sweep and a transistor run at ff at 63.75 and 192.25 LSB (pending).
+   * - R6
+     - The sign-off runs would not fit the CI time with about 1300 devices.
+     - moderate
+     - At most 700 devices, convert starts from a settled bias and simulates under 5 us.
+     - The first tt convert run records its device count and CPU time per simulated microsecond (README,
+       results), and the time of a whole ``signoff run``.
+   * - R7
+     - Power-down reached the analog blocks two cycles before the controller, so a conversion cut short was
+       still flagged valid.
+     - moderate
+     - The controller drives ``pda`` from its synchronised pd and drops the conversion under way.
+     - Controller bench, pd rising in each of the 16 cycles (``make ctrl-bench``; its sign-off row is pending);
+       a whole-converter run at ss with pd rising in cycle 14 is not built yet (pending).
+   * - R8
+     - A thick-oxide bootstrapped switch has too little overdrive near full scale at ss.
+     - moderate
+     - Thin-oxide switches in an isolated p-well whose bulk is vbus.
+     - ``boot_ron`` at ss (Ron at 1.08 V and 1.2 V).
+   * - R9
+     - Top-side PMOS switches have little overdrive at ss, -40 C.
+     - moderate
+     - Top switches and vref legs are pfet_01v8_lvt.
+     - Ron tables of ``tools/sizing_tables.py`` at ss; the D12 strobe sweep of R2 (pending).
+   * - C1
+     - Wiring of a small section's top with 2 fF to bottom plates of sections not yet joined lowers the
+       half-scale threshold by about 1.2 LSB, so code 127 goes missing while all nine inputs read right.
+     - serious
+     - Not built yet: the model must take every top-to-bottom-plate capacitance from the extracted array, and
+       the array layout must screen small sections' tops.
+     - Pending with the model and the array layout.
+   * - C2
+     - A late q read by some registers as 1 and by others as 0 puts the array on a node the controller does not
+       assume, and the code is wrong by tens of LSB.
+     - serious
+     - q is captured in one flip-flop that selects one of two next states computed the cycle before.
+     - Controller bench (random q streams against the search model); the flow's q arrival constraint is
+       pending with the flow.
+   * - C3
+     - A bias that never starts passes start-up (final value is leakage), wake (every code equal) and convert
+       (settled bias).
+     - serious
+     - The benches start from the levels that power-down really leaves, ``startup`` compares the final tail
+       current with its design value, and ``wake`` compares the settled code with the input's own code.
+     - ``startup`` and ``wake`` benches; the planted fault ``bias_no_startup`` must fail ``bias_startup``.
+   * - C4
+     - Comparator offset divided by the charge-sharing factor shifts the early thresholds more than the late
+       ones (0.6 LSB at D3 for 30 mV and 20 fF), which a constant offset in the model misses.
+     - moderate
+     - Not built yet: the model must apply Vos/a with each step's top capacitance, and the offset must stay
+       within the missing-code budget.
+     - Pending with the model.
