@@ -56,28 +56,27 @@ cdvalid dvalid 0 5f
 .tran 0.1n {to2}
 .save i(vboot) i(vdrv) i(varr) i(vcomp) i(vbias) i(vrefdrv) i(vrefarr)
 
-* after code 255
-.meas tran boot_255 avg i(vboot) from={from1} to={to1}
-.meas tran drv_255 avg i(vdrv) from={from1} to={to1}
-.meas tran arr_255 avg i(varr) from={from1} to={to1}
-.meas tran comp_255 avg i(vcomp) from={from1} to={to1}
-.meas tran bias_255 avg i(vbias) from={from1} to={to1}
-.meas tran refdrv_255 avg i(vrefdrv) from={from1} to={to1}
-.meas tran refarr_255 avg i(vrefarr) from={from1} to={to1}
-
-* after code 0
-.meas tran boot_0 avg i(vboot) from={from2} to={to2}
-.meas tran drv_0 avg i(vdrv) from={from2} to={to2}
-.meas tran arr_0 avg i(varr) from={from2} to={to2}
-.meas tran comp_0 avg i(vcomp) from={from2} to={to2}
-.meas tran bias_0 avg i(vbias) from={from2} to={to2}
-.meas tran refdrv_0 avg i(vrefdrv) from={from2} to={to2}
-.meas tran refarr_0 avg i(vrefarr) from={from2} to={to2}
+.csparam from1={from1} to1={to1} from2={from2} to2={to2}
 
 .control
 set num_threads=1
 run
 rusage time
+* after code 255, then after code 0
+meas tran boot_255 avg i(vboot) from=$&from1 to=$&to1
+meas tran drv_255 avg i(vdrv) from=$&from1 to=$&to1
+meas tran arr_255 avg i(varr) from=$&from1 to=$&to1
+meas tran comp_255 avg i(vcomp) from=$&from1 to=$&to1
+meas tran bias_255 avg i(vbias) from=$&from1 to=$&to1
+meas tran refdrv_255 avg i(vrefdrv) from=$&from1 to=$&to1
+meas tran refarr_255 avg i(vrefarr) from=$&from1 to=$&to1
+meas tran boot_0 avg i(vboot) from=$&from2 to=$&to2
+meas tran drv_0 avg i(vdrv) from=$&from2 to=$&to2
+meas tran arr_0 avg i(varr) from=$&from2 to=$&to2
+meas tran comp_0 avg i(vcomp) from=$&from2 to=$&to2
+meas tran bias_0 avg i(vbias) from=$&from2 to=$&to2
+meas tran refdrv_0 avg i(vrefdrv) from=$&from2 to=$&to2
+meas tran refarr_0 avg i(vrefarr) from=$&from2 to=$&to2
 * Reference current counts by its size: a block that feeds vref back is not a saving.
 let boot_255_ua = boot_255*1e6
 let drivers_255_ua = (drv_255 + abs(refdrv_255))*1e6

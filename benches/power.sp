@@ -56,18 +56,20 @@ cdvalid dvalid 0 5f
 .tran 0.1n {tto+10n}
 .save i(vboot) i(vdrv) i(varr) i(vcomp) i(vbias) i(vrefdrv) i(vrefarr) i(vsup) i(vrefsrc)
 
-.meas tran i_boot avg i(vboot) from={tfrom} to={tto}
-.meas tran i_drv avg i(vdrv) from={tfrom} to={tto}
-.meas tran i_arr avg i(varr) from={tfrom} to={tto}
-.meas tran i_comp avg i(vcomp) from={tfrom} to={tto}
-.meas tran i_bias avg i(vbias) from={tfrom} to={tto}
-.meas tran i_refdrv avg i(vrefdrv) from={tfrom} to={tto}
-.meas tran i_refarr avg i(vrefarr) from={tfrom} to={tto}
+
+.csparam tfrom={tfrom} tto={tto}
 
 .control
 set num_threads=1
 run
 rusage time
+meas tran i_boot avg i(vboot) from=$&tfrom to=$&tto
+meas tran i_drv avg i(vdrv) from=$&tfrom to=$&tto
+meas tran i_arr avg i(varr) from=$&tfrom to=$&tto
+meas tran i_comp avg i(vcomp) from=$&tfrom to=$&tto
+meas tran i_bias avg i(vbias) from=$&tfrom to=$&tto
+meas tran i_refdrv avg i(vrefdrv) from=$&tfrom to=$&tto
+meas tran i_refarr avg i(vrefarr) from=$&tfrom to=$&tto
 let vsupply = @vsup[dc]
 let vreference = @vrefsrc[dc]
 let boot_uw = i_boot*vsupply*1e6

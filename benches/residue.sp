@@ -54,22 +54,23 @@ cdvalid dvalid 0 5f
 .save v(xdut.xcore.top) v(xdut.xcore.ref) v(xdut.xcore.xcomp.lclk) v(dvalid) v(dout0) v(dout1) v(dout2)
 + v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 
+.csparam half={dvdd/2}
+
 .control
 set num_threads=1
 run
 rusage time
 let residue = v(xdut.xcore.top) - v(xdut.xcore.ref)
-let half = {dvdd}/2
 * one line a strobe: time and the residue on top in mV and in LSB of vref
 let k = 1
 while k <= 30
-  meas tran tstrobe when v(xdut.xcore.xcomp.lclk)=half rise=$&k
+  meas tran tstrobe when v(xdut.xcore.xcomp.lclk)=$&half rise=$&k
   meas tran mv find residue at=$&tstrobe
   let lsbs = mv/(1.2/256)
   let mv = mv*1e3
   echo strobe $&k at $&tstrobe s: residue $&mv mV, $&lsbs LSB
   let k = k + 1
 end
-meas tran code1_t when v(dvalid)=half rise=1
+meas tran code1_t when v(dvalid)=$&half rise=1
 .endc
 .end

@@ -1,0 +1,123 @@
+* boot_ron: bootstrap switch resistance while tracking and the largest voltage across its devices
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/sar_bootstrap.spice
+.include spice/sar_drivers.spice
+.include spice/sar_array.spice
+.param vdd=1.8 dvdd=1.8 vref=1.2 itest=0
+
+* supplies
+vsup sup 0 {vdd}
+rsup sup vdda 1
+vboot vdda vdda_boot 0
+vref_src refsrc 0 {vref}
+rref refsrc vref 10
+
+* input: 0, 1.2, 0.6 and 1.08 V, one level per tracking phase, 250 ns apart
+vin_src insrc 0 pwl(0 0 260n 0 261n 1.2 510n 1.2 511n 0.6 760n 0.6 761n 1.08)
+rin insrc vin 100
+
+* tracking from 20 ns every 250 ns, resets open 15.6 ns before trk falls
+vtrk trksrc 0 pulse(0 {dvdd} 20n 0.5n 0.5n 93.25n 250n)
+rtrk trksrc trk 50
+vrst rstsrc 0 pulse(0 {dvdd} 20n 0.5n 0.5n 77.625n 250n)
+rrst rstsrc rst 50
+vstm stmsrc 0 {dvdd}
+rstm stmsrc stm 50
+vlow lowsrc 0 0
+rlow lowsrc low 50
+rlall lowsrc lall 50
+
+* test current drawn from vbus from 10 ns into every tracking phase
+itst vbus 0 pulse(0 {itest} 30n 0.5n 0.5n 70n 250n)
+
+xboot vin vbus vg trk vdda_boot 0 sar_bootstrap
+xdrv lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall lall
++ trk rst low low low low low low low low low low low stm low low vg
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28
++ b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39 b40 b41 b42 b43 b44 b45 b46 b47 b48 b49 b50 b51 b52 b53 b54 b55 b56
++ rst_b jm2_b jm3_b jm4_b jm5_b jm6_b jm7_b js2_b js3_b js4_b js5_b js6_b stm_b sts_b nrst_b vbus vref vdda 0 sar_drivers
+xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28
++ b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39 b40 b41 b42 b43 b44 b45 b46 b47 b48 b49 b50 b51 b52 b53 b54 b55 b56
++ top ref vref rst_b jm2_b jm3_b jm4_b jm5_b jm6_b jm7_b js2_b js3_b js4_b js5_b js6_b stm_b sts_b nrst_b vdda 0 sar_array
+
+* estimated wire loads
+cw_vg vg 0 30f
+cw_vbus vbus 0 100f
+
+.tran 0.1n 1.02u
+.save v(vin) v(vbus) v(vg) v(trk) v(vdda_boot) v(xboot.trkb) v(xboot.cp) v(xboot.cx) v(xboot.gp) v(xboot.mid)
+
+.control
+set num_threads=1
+
+* Ron is the change of the drop across the switch when 200 uA is drawn, 64 ns into tracking
+run
+meas tran vin_a find v(vin) at=584n
+meas tran bus_a find v(vbus) at=584n
+meas tran vin_b find v(vin) at=834n
+meas tran bus_b find v(vbus) at=834n
+meas tran vin_c find v(vin) at=334n
+meas tran bus_c find v(vbus) at=334n
+let drop = vin_a - bus_a
+set drop_a = $&drop
+let drop = vin_b - bus_b
+set drop_b = $&drop
+let drop = vin_c - bus_c
+set drop_c = $&drop
+
+* every pair of nodes that shares a thin-oxide device of the bootstrap
+let vd = v(vdda_boot)
+let vtb = v(xboot.trkb)
+let vcp = v(xboot.cp)
+let vcx = v(xboot.cx)
+let vgp = v(xboot.gp)
+let vmid = v(xboot.mid)
+let vgg = v(vg)
+let vbs = v(vbus)
+let vi = v(vin)
+let vt = v(trk)
+let worst = vecmax(abs(vtb - vt))
+let worst = max(worst, vecmax(abs(vtb - vd)))
+let worst = max(worst, vecmax(abs(vt - vd)))
+let worst = max(worst, vecmax(abs(vtb)))
+let worst = max(worst, vecmax(abs(vt)))
+let worst = max(worst, vecmax(abs(vi - vgg)))
+let worst = max(worst, vecmax(abs(vi - vbs)))
+let worst = max(worst, vecmax(abs(vgg - vbs)))
+let worst = max(worst, vecmax(abs(vcp - vgg)))
+let worst = max(worst, vecmax(abs(vcp - vd)))
+let worst = max(worst, vecmax(abs(vgg - vd)))
+let worst = max(worst, vecmax(abs(vcx - vtb)))
+let worst = max(worst, vecmax(abs(vcx)))
+let worst = max(worst, vecmax(abs(vi - vcx)))
+let worst = max(worst, vecmax(abs(vgg - vcx)))
+let worst = max(worst, vecmax(abs(vgg - vgp)))
+let worst = max(worst, vecmax(abs(vgp - vcp)))
+let worst = max(worst, vecmax(abs(vgp - vt)))
+let worst = max(worst, vecmax(abs(vgp - vcx)))
+let worst = max(worst, vecmax(abs(vgp)))
+let worst = max(worst, vecmax(abs(vt - vcx)))
+let worst = max(worst, vecmax(abs(vgg - vmid)))
+let worst = max(worst, vecmax(abs(vd - vmid)))
+let worst = max(worst, vecmax(abs(vmid - vtb)))
+let worst = max(worst, vecmax(abs(vmid)))
+let worst = max(worst, vecmax(abs(vbs - vtb)))
+let worst = max(worst, vecmax(abs(vbs)))
+set worst = $&worst
+
+alterparam itest=200u
+reset
+run
+meas tran vin_a find v(vin) at=584n
+meas tran bus_a find v(vbus) at=584n
+meas tran vin_b find v(vin) at=834n
+meas tran bus_b find v(vbus) at=834n
+meas tran vin_c find v(vin) at=334n
+meas tran bus_c find v(vbus) at=334n
+let ron_0v6 = (vin_a - bus_a - $drop_a) / 200u
+let ron_1v08 = (vin_b - bus_b - $drop_b) / 200u
+let ron_1v2 = (vin_c - bus_c - $drop_c) / 200u
+let vgs_max = $worst
+print ron_0v6 ron_1v08 ron_1v2 vgs_max
+.endc
+.end
