@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists tables convert wake power pd startup blocks pytest test clean
+.PHONY: all netlists tables convert wake power pd startup residue pytest test clean
 
 all: netlists ctrl-cosim
 
@@ -32,6 +32,14 @@ convert: all
 
 wake power pd: all
 	$(SIGNOFF) sim signoff/gist_sar.toml $@ --corner $(if $(filter pd,$@),ff,tt)
+
+# residue on top at every strobe at ss (design review R2), recorded in doc/runs
+residue: all
+	mkdir -p doc/runs
+	{ echo "# make residue: signoff sim benches/records.toml residue --corner ss"; \
+	  $(SIGNOFF) sim benches/records.toml residue --corner ss; \
+	  grep -E "^(strobe|conversion)" build/signoff/records.sim.residue/spec/residue/ss/run.log; } > doc/runs/residue_ss.txt
+	cat doc/runs/residue_ss.txt
 
 startup:
 	$(SIGNOFF) sim signoff/gist_sar.toml startup --corner tt

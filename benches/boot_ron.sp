@@ -17,9 +17,10 @@ vin_src insrc 0 pwl(0 0 260n 0 261n 1.2 510n 1.2 511n 0.6 760n 0.6 761n 1.08)
 rin insrc vin 100
 
 * tracking from 20 ns every 250 ns, resets open 15.6 ns before trk falls
+* rst starts high, as in power-down, so that the tops sit on vref before the first tracking phase.
 vtrk trksrc 0 pulse(0 {dvdd} 20n 0.5n 0.5n 93.25n 250n)
 rtrk trksrc trk 50
-vrst rstsrc 0 pulse(0 {dvdd} 20n 0.5n 0.5n 77.625n 250n)
+vrst rstsrc 0 pulse({dvdd} 0 98.125n 0.5n 0.5n 171.375n 250n)
 rrst rstsrc rst 50
 vstm stmsrc 0 {dvdd}
 rstm stmsrc stm 50
@@ -45,7 +46,7 @@ cw_vg vg 0 30f
 cw_vbus vbus 0 100f
 
 .tran 0.1n 1.02u
-.save v(vin) v(vbus) v(vg) v(trk) v(vdda_boot) v(xboot.trkb) v(xboot.cp) v(xboot.cx) v(xboot.gp) v(xboot.mid)
+.save v(vin) v(vbus) v(vg) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31) v(b32) v(b33) v(b34) v(b35) v(b36) v(b37) v(b38) v(b39) v(b40) v(b41) v(b42) v(b43) v(b44) v(b45) v(b46) v(b47) v(b48) v(b49) v(b50) v(b51) v(b52) v(b53) v(b54) v(b55) v(b56)
 
 .control
 set num_threads=1
@@ -65,44 +66,17 @@ set drop_b = $&drop
 let drop = vin_c - bus_c
 set drop_c = $&drop
 
-* every pair of nodes that shares a thin-oxide device of the bootstrap
-let vd = v(vdda_boot)
-let vtb = v(xboot.trkb)
-let vcp = v(xboot.cp)
-let vcx = v(xboot.cx)
-let vgp = v(xboot.gp)
-let vmid = v(xboot.mid)
+* every pair of terminals of a thin-oxide device: the main switch and the 57 vbus legs
 let vgg = v(vg)
 let vbs = v(vbus)
 let vi = v(vin)
-let vt = v(trk)
-let worst = vecmax(abs(vtb - vt))
-let worst = max(worst, vecmax(abs(vtb - vd)))
-let worst = max(worst, vecmax(abs(vt - vd)))
-let worst = max(worst, vecmax(abs(vtb)))
-let worst = max(worst, vecmax(abs(vt)))
-let worst = max(worst, vecmax(abs(vi - vgg)))
+let worst = vecmax(abs(vi - vgg))
 let worst = max(worst, vecmax(abs(vi - vbs)))
 let worst = max(worst, vecmax(abs(vgg - vbs)))
-let worst = max(worst, vecmax(abs(vcp - vgg)))
-let worst = max(worst, vecmax(abs(vcp - vd)))
-let worst = max(worst, vecmax(abs(vgg - vd)))
-let worst = max(worst, vecmax(abs(vcx - vtb)))
-let worst = max(worst, vecmax(abs(vcx)))
-let worst = max(worst, vecmax(abs(vi - vcx)))
-let worst = max(worst, vecmax(abs(vgg - vcx)))
-let worst = max(worst, vecmax(abs(vgg - vgp)))
-let worst = max(worst, vecmax(abs(vgp - vcp)))
-let worst = max(worst, vecmax(abs(vgp - vt)))
-let worst = max(worst, vecmax(abs(vgp - vcx)))
-let worst = max(worst, vecmax(abs(vgp)))
-let worst = max(worst, vecmax(abs(vt - vcx)))
-let worst = max(worst, vecmax(abs(vgg - vmid)))
-let worst = max(worst, vecmax(abs(vd - vmid)))
-let worst = max(worst, vecmax(abs(vmid - vtb)))
-let worst = max(worst, vecmax(abs(vmid)))
-let worst = max(worst, vecmax(abs(vbs - vtb)))
-let worst = max(worst, vecmax(abs(vbs)))
+foreach plate b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39 b40 b41 b42 b43 b44 b45 b46 b47 b48 b49 b50 b51 b52 b53 b54 b55 b56
+  let worst = max(worst, vecmax(abs(vgg - v($plate))))
+  let worst = max(worst, vecmax(abs(vbs - v($plate))))
+end
 set worst = $&worst
 
 alterparam itest=200u

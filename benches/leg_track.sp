@@ -22,9 +22,10 @@ vin_src insrc 0 pwl(
 rin insrc vin 100
 
 * tracking from 20 ns every 150 ns, resets open 15.6 ns before trk falls
+* rst starts high, as in power-down, so that the tops sit on vref before the first tracking phase.
 vtrk trksrc 0 pulse(0 {dvdd} 20n 0.5n 0.5n 93.25n 150n)
 rtrk trksrc trk 50
-vrst rstsrc 0 pulse(0 {dvdd} 20n 0.5n 0.5n 77.625n 150n)
+vrst rstsrc 0 pulse({dvdd} 0 98.125n 0.5n 0.5n 71.375n 150n)
 rrst rstsrc rst 50
 vstm stmsrc 0 {dvdd}
 rstm stmsrc stm 50
@@ -64,15 +65,14 @@ cw_rst_b rst_b 0 20f
 set num_threads=1
 run
 meas tran vdda_avg avg v(vdda) from=1n to=19n
-* The plates are read at the falling rst edge, since the reset gates kick the plates by about 10 mV
-* within 0.3 ns of it. That kick is the same at every input.
-let half = vdda_avg / 2
+let edge_level = 0.9 * vdda_avg
 let err_max_lsb = 0
 let err_group = -1
 let k = 0
 while k < 25
   let edge = k + 1
-  meas tran ts when v(rst)=$&half fall=$&edge
+* read as rst falls through 90%, before rst_b moves, because the kick of its edge is the same at every input
+  meas tran ts when v(rst)=$&edge_level fall=$&edge
   let target = 0.05 * k
   foreach group 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56
     meas tran plate find v(b$group) at=$&ts

@@ -63,14 +63,36 @@ rusage time
 let residue = v(xdut.xcore.top) - v(xdut.xcore.ref)
 * one line a strobe: time and the residue on top in mV and in LSB of vref
 let k = 1
-while k <= 30
+let tlast = 0
+while k <= 40
   meas tran tstrobe when v(xdut.xcore.xcomp.lclk)=$&half rise=$&k
+  if tstrobe = tlast
+    break
+  end
+  let tlast = tstrobe
   meas tran mv find residue at=$&tstrobe
   let lsbs = mv/(1.2/256)
   let mv = mv*1e3
   echo strobe $&k at $&tstrobe s: residue $&mv mV, $&lsbs LSB
   let k = k + 1
 end
-meas tran code1_t when v(dvalid)=$&half rise=1
+
+* codes at the middle of each dvalid pulse
+let n = 1
+while n <= 2
+  meas tran tvalid when v(dvalid)=$&half rise=$&n
+  let tread = tvalid + 10e-9
+  let code = 0
+  let bit = 0
+  while bit < 8
+    meas tran level find v(dout$&bit) at=$&tread
+    if level > half
+      let code = code + 2^bit
+    end
+    let bit = bit + 1
+  end
+  echo conversion $&n gives code $&code
+  let n = n + 1
+end
 .endc
 .end

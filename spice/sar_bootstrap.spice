@@ -29,7 +29,7 @@ xmkick gp trk cx vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * vg and vbus discharge
 * The cascode keeps vg (up to vin + vdda) off the grounded device, and its well sits on its own source
 * so that no junction of it sees more than vdda.
-xmcas vg vdda mid mid sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ outruns xmup while it turns off
+xmcas vg vdda mid mid sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ passes vg down to xmdis, gate on vdda
 xmmid mid trkb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks mid at vdda while tracking
 xmdis mid trkb vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ in series with xmcas
 xmbus vbus trkb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds vbus at 0
