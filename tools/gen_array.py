@@ -10,10 +10,11 @@ UNIT = "sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
 SWITCH = "sky130_fd_pr__pfet_01v8_lvt"
 SWITCH_L = 0.35
 
-# reset switch width per section size (um): 2 ns at ss with 61.4 fF units
-RESET_WIDTH = {2: 1, 4: 1, 8: 2, 16: 4, 32: 8, 64: 16}
-# junction switch width per joining section (um): series charge share inside 1 ns at ss
-JUNCTION_WIDTH = {2: 1, 4: 1, 8: 2, 16: 4, 32: 8, 64: 16}
+# Reset and junction switches get the same width per unit in every section and on ref, so that the
+# charge they leave on a top plate is the same fraction of its capacitance at every step.
+WIDTH_PER_UNIT = 0.25
+RESET_WIDTH = {units: WIDTH_PER_UNIT * units for units in (2, 4, 8, 16, 32, 64)}
+JUNCTION_WIDTH = dict(RESET_WIDTH)
 TOP_SWITCH_WIDTH = 0.42
 
 
@@ -54,6 +55,17 @@ def pfet(name, drain, gate, source, bulk, width, reason):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}  $ {reason}")
 
 
+def inverter(name, output, gate, p_width, n_width, length, reason):
+    lines = []
+    for kind, device, width, rail in (("p", "sky130_fd_pr__pfet_01v8_hvt", p_width, "vdda"),
+                                      ("n", "sky130_fd_pr__nfet_01v8", n_width, "vssa")):
+        area = width * 0.29
+        perimeter = 2 * (width + 0.29)
+        lines.append(f"x{name}{kind} {output} {gate} {rail} {rail} {device} w={width:g} l={length:g} "
+                     f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}  $ {reason}")
+    return "\n".join(lines)
+
+
 def netlist():
     plates = bottom_plates()
     assert len(plates) == 57 and sum(units for _, _, units in plates) == 256
@@ -84,7 +96,8 @@ def netlist():
         width = RESET_WIDTH[units]
         lines.append(pfet(f"rst{name.lower()}", top, "rst_b", "vref", "vdda", width,
                           f"{units}u section, R*C near 2 ns at ss"))
-    lines.append(pfet("rstref", "ref", "rst_b", "vref", "vdda", 1, "4u ref cap"))
+    lines.append(pfet("rstref", "ref", "rst_b", "vref", "vdda", WIDTH_PER_UNIT * REF_UNITS,
+                      f"{REF_UNITS}u ref cap, same width per unit as the sections"))
     lines.append(pfet("nrst", "top", "nrst_b", "vref", "vdda", TOP_SWITCH_WIDTH,
                       "minimum, Ctop <= Cu/16"))
 
@@ -96,6 +109,21 @@ def netlist():
     for index, units in enumerate(SECONDARY[1:], start=2):
         lines.append(pfet(f"js{index}", f"ts{index}", f"js{index}_b", "ts", "vdda",
                           JUNCTION_WIDTH[units], f"joins {units}u, series share in 1 ns"))
+
+    lines.append("")
+    lines.append("* junction charge compensation")
+    lines.append("* A closing junction switch takes its channel charge from the joined top plates, which at the")
+    lines.append("* threshold sit at vref. Each joining section therefore carries a copy of its junction switch with")
+    lines.append("* source and drain on its own top, on while the tops are reset at vref. The copy turns off just")
+    lines.append("* after the resets, so it leaves that same charge on the floating section, and the two cancel.")
+    lines.append(inverter("rstd1", "rst_n1", "rst_b", 0.42, 0.42, 0.5, "delay stage, L=0.5"))
+    lines.append(inverter("rstd2", "rst_d", "rst_n1", 2, 1, 0.15, "63 um of compensation gates in 0.3 ns"))
+    for index, units in enumerate(MAIN[1:], start=2):
+        lines.append(pfet(f"cjm{index}", f"tm{index}", "rst_d", f"tm{index}", "vdda",
+                          JUNCTION_WIDTH[units], f"copy of xjm{index}"))
+    for index, units in enumerate(SECONDARY[1:], start=2):
+        lines.append(pfet(f"cjs{index}", f"ts{index}", "rst_d", f"ts{index}", "vdda",
+                          JUNCTION_WIDTH[units], f"copy of xjs{index}"))
 
     lines.append("")
     lines.append("* comparator node selection")

@@ -32,6 +32,57 @@ capacitance on `top` from 1.47 to 2.30 fF.
 power-down. The delay is now a 41 kohm poly resistor into a 134 fF MIM cap, and the path only moves when `cen`
 is high and `pda` low, so the running clock draws nothing in power-down.
 
+## Bootstrap and drivers
+
+**Boost capacitor bottom dragged below ground.** While the boost capacitor charged vg at the start of tracking,
+its bottom plate floated and followed the top down to -0.43 V, which put 2.25 V across the kick device. A
+separate slow-falling copy of trk (pull-down L = 4 um) now holds the bottom at ground until vg is up.
+
+**Cascode middle node floating while tracking.** It charged slowly and left 1.9 V between vg and that node. A
+minimum hvt PMOS gated by trkb parks it at vdda while tracking.
+
+**Kit model failures at ss.** pfet_01v8_hvt at W = 0.42 um with L = 0.5 or 0.6 um stops with a model parameter
+error at ss, so the delay stages use L = 0.35 um and L = 1 um only.
+
+**Too many driver devices.** A NAND and a NOR per group gave 9 to 11 devices, over 8 a group and about 450 in
+total. Each group is now an inverter-style driver whose vref and vssa legs share one gate node, plus the vbus leg,
+5 devices. The inverter's pull-down returns to a shared rail that sits at vdda while tracking, so no vref leg can
+turn on before the vbus legs are off, and every vssa leg returns through one shared 40 um footer that is open
+while tracking. The plates meet on the footer node during tracking but have no path to vssa.
+
+**Leg error read on the reset edge.** leg_track first read 3.8 to 10 LSB at tt, and later 0.96 LSB at ff, because
+the rst_b edge kicks the plates by 10 to 50 mV for about 0.3 ns through the tops, and at ff rst_b starts to move
+before the rst input crosses 50%. The plates had settled to within 0.05 LSB before the edge. The bench now reads
+them when rst falls through 90% of vdda, before rst_b moves. The kick is the same at every input, so it only adds
+offset.
+
+**Device-stress scan incomplete.** The first boot_ron scan missed `trks` and every plate, and listed a pair with no
+device between them. It now scans every terminal pair of the main switch and of the 57 vbus legs, and reads
+2.17 V at ff (boot_stress row, pending).
+
+**Thick-oxide helpers too weak at ss.** Moving every bootstrap helper to g5v0d10v5 (L = 0.5 um) took the stress
+to 1.95 V at ff, but at ss and -40 C the precharge reached only 0.92 V and the switch's Ron rose to 4.9 kohm. The
+thin-oxide circuit was kept.
+
+## Array
+
+**Junction-switch charge shifted the late thresholds.** A closing junction switch takes about 2 fC per um of
+channel charge from the joined top plates, and only the sections after the first in each half have one. Fitted
+from the residue on `top` at every strobe of a tt convert run, the thresholds of the late decisions sat about
+2 LSB below those of M1, S1 and `ref` (D3 -0.77, D5 -1.37, D12 -2.01 LSB), so the D3 and D5 re-checks disagreed
+with the final decisions by 1.2 and 0.6 LSB, and a mismatch sample with 128.5 LSB at its input stuck at code
+127. Every joining section now carries a copy of its junction switch with source and drain on its own top,
+on while the tops are reset and off just after them, on a delayed `rst_b` made inside the array. The copy leaves
+the charge that the junction switch later takes, so the two cancel. Reset and junction widths are also the same
+per unit everywhere (0.25 um per unit, `ref` included). After the change every threshold lies within -0.2 to
+-0.6 LSB, and the nominal tt run gives offset 0 LSB instead of 2.
+
+**Comparator offset against the charge-sharing factor.** The comparator offset is divided by the charge-sharing
+factor of the step, 0.905 at the D3 re-check against about 0.97 at the end, so with the trip points of -22 to
++45 mV seen in five mismatch samples early and late thresholds disagree by up to 0.7 LSB (case C4 of the design
+review). The comparator's offset has to come down, mostly the latch's share through more preamp gain, because
+the input device on `top` cannot grow within the Ctop budget.
+
 ## Controller
 
 **Code bits reversed.** The first bench run gave code 128 where 2 was expected, because the packed decision
