@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Types out spice/sar_array.spice: the dual junction-splitting array and its top-side switches."""
-import argparse
-import sys
+import netlist as netlist_cli
 
 MAIN = [2, 2, 4, 8, 16, 32, 64]
 SECONDARY = [4, 4, 8, 16, 32, 64]
@@ -135,15 +134,7 @@ def netlist():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="spice/sar_array.spice")
-    args = parser.parse_args(argv)
-    text = netlist()
-    if args.out == "-":
-        sys.stdout.write(text)
-    else:
-        with open(args.out, "w") as handle:
-            handle.write(text)
+    netlist_cli.write(netlist, "spice/sar_array.spice", __doc__, argv)
 
 
 if __name__ == "__main__":

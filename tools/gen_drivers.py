@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Types out spice/sar_drivers.spice: bottom-plate drivers of the 57 groups and the top-switch gate logic."""
-import argparse
-import sys
 
 from gen_array import bottom_plates
+import netlist as netlist_cli
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
@@ -158,15 +157,7 @@ def netlist():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="spice/sar_drivers.spice")
-    args = parser.parse_args(argv)
-    text = netlist()
-    if args.out == "-":
-        sys.stdout.write(text)
-    else:
-        with open(args.out, "w") as handle:
-            handle.write(text)
+    netlist_cli.write(netlist, "spice/sar_drivers.spice", __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Types out spice/gist_sar.spice: the analog top with the controller through d_cosim."""
-import argparse
-import sys
+import netlist as netlist_cli
 
 GROUPS = ([1, 1], [1, 1], [2, 1, 1], [4, 2, 1, 1], [8, 4, 2, 1, 1], [16, 8, 4, 2, 1, 1],
           [32, 16, 8, 4, 2, 1, 1], [2, 1, 1], [2, 1, 1], [4, 2, 1, 1], [8, 4, 2, 1, 1],
@@ -90,15 +89,7 @@ def core():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="spice/gist_sar.spice")
-    args = parser.parse_args(argv)
-    text = core()
-    if args.out == "-":
-        sys.stdout.write(text)
-    else:
-        with open(args.out, "w") as handle:
-            handle.write(text)
+    netlist_cli.write(core, "spice/gist_sar.spice", __doc__, argv)
 
 
 if __name__ == "__main__":
