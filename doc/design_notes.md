@@ -60,9 +60,22 @@ offset.
 device between them. It now scans every terminal pair of the main switch and of the 57 vbus legs, and reads
 2.17 V at ff (boot_stress row, pending).
 
-**Thick-oxide helpers too weak at ss.** Moving every bootstrap helper to g5v0d10v5 (L = 0.5 um) took the stress
-to 1.95 V at ff, but at ss and -40 C the precharge reached only 0.92 V and the switch's Ron rose to 4.9 kohm. The
-thin-oxide circuit was kept.
+**Device stress at ff, three attempts (still open).** At ff (1.98 V, 85 C) the supply equals the 1.98 V limit, so
+any overshoot of a node tied to a rail breaks it. The boot_ron bench scans the main switch and the 57 vbus legs,
+and a separate scan of every terminal pair inside the bootstrap (scripts not committed, runs in build/) gave these
+figures:
+
+| Attempt | Change | Legs and main switch | Inside the bootstrap | Ron at 1.2 V, ff / ss |
+|---|---|---|---|---|
+| 1 | first cut, committed | 2.17 V (leg of b22 at a 0 to 1.2 V step) | 2.17 V (`trks` undershoot on xmsp) | 74.7 / 70.0 ohm |
+| 2 | every helper thick-oxide, cascode removed | 1.95 V | not scanned | 75 / 4635 ohm (precharge too weak at ss) |
+| 3 | hybrid: thin precharge and kick, thick inverters, slow release of the capacitor bottom | 1.87 V | 2.09 V (vg undershoot at trk rise) | 75.0 ohm / not run at ss |
+
+The third attempt cut the leg stress by letting the boost follow the plates (a slow `trks` fall and a thick
+follower), and removed the capacitor-bottom dip by delaying the kick until `trkb` has fallen. vg still floats
+for a moment between those two edges and couples 65 mV below ground, so three thin pfets on vg see up to 2.09 V.
+A weak keeper on vg in that gap, or thick precharge devices with a wider precharge checked at ss and -40 C, are
+the next steps. The first cut stays in the design until a candidate passes every corner.
 
 ## Array
 
