@@ -1,9 +1,9 @@
-* comp_decide: sar_comp strobe delay and decision time for a 0.25 LSB input of either sign
+* comp_decide: sar_comp strobe delay, decision time for a 0.25 LSB input of either sign, and kickback into a small top
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/sar_bias.spice
 .include spice/sar_comp.spice
 .param vdd=1.8 dvdd=1.8 vref=1.2
-.param lsb4=1.17m big=50m
+.param lsb4=1.17m big=50m kdiff=12m
 
 * supplies and reference
 vsup sup 0 {vdd}
@@ -30,8 +30,21 @@ xbias pda vbn vdda 0 sar_bias
 xcomp vref top clk cen q vbn pda vdda 0 sar_comp
 cq q 0 10f
 
+* kickback copy, its inn floating on 106 fF (two units at D1)
+* The reset leaves ktop 12 mV below vref for the strobe at 400 ns and 12 mV above for the one at 462.5 ns, so each
+* decision is clear after the reset's own charge injection. Nothing touches ktop until the strobe after each.
+vklev klevsrc 0 pwl(0 {vref-kdiff} 460n {vref-kdiff} 461n {vref+kdiff})
+rklev klevsrc klev 10
+vkrst krstsrc 0 pwl(0 0 403n 0 403.5n {dvdd} 465n {dvdd} 465.5n 0 468.5n 0 469n {dvdd})
+rkrst krstsrc krst 50
+xkrst ktop krst klev vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ckick ktop 0 106f
+xbiask pda vbnk vdda 0 sar_bias
+xkick vref ktop clk cen qk vbnk pda vdda 0 sar_comp
+cqk qk 0 10f
+
 .tran 20p 530n
-.save v(sup) v(dsup) v(clk) v(q) v(xcomp.lclk)
+.save v(sup) v(dsup) v(clk) v(q) v(xcomp.lclk) v(ktop) v(vref) v(qk)
 
 .control
 set num_threads=1
@@ -58,8 +71,22 @@ meas tran q3early find v(q) at=524.8n
 meas tran q3late find v(q) at=526n
 
 let correct = (q1early gt half) * (q1late gt half) * (q3early lt half) * (q3late lt half)
+
+* ktop before a strobe, before the next rising edge and before the next strobe
+let ktop = v(ktop) - v(vref)
+meas tran ka0 find ktop at=418.5n
+meas tran ka1 find ktop at=431n
+meas tran ka2 find ktop at=449.75n
+meas tran kb0 find ktop at=480.75n
+meas tran kb1 find ktop at=493.5n
+meas tran kb2 find ktop at=512.25n
+meas tran qka find v(qk) at=431n
+meas tran qkb find v(qk) at=493.5n
+let kick_hold_uv = 1e6*max(abs(ka1 - ka0), abs(kb1 - kb0))
+let kick_uv = 1e6*max(abs(ka2 - ka0), abs(kb2 - kb0))
+let kick_correct = (qka gt half) * (qkb lt half)
 let strobe_ns = 1e9*max(strobe1, strobe3)
 let decide_ns = 1e9*max(decide1, decide3)
-print correct strobe_ns decide_ns
+print correct strobe_ns decide_ns kick_correct kick_uv kick_hold_uv
 .endc
 .end

@@ -44,6 +44,7 @@ noise v(xcomp.pop, xcomp.pon) vinn dec 20 1k 10g
 let noise_uv = onoise_total/$gain_lf*1e6
 let preamp_ua = $preamp_ua
 let cin_ff = $cin_ff
-print preamp_ua cin_ff noise_uv
+let gain = $gain_lf
+print preamp_ua cin_ff noise_uv gain
 .endc
 .end

@@ -1,24 +1,28 @@
-* sar_comp: preamp, StrongARM latch and output latch with a delayed, gated strobe
+* sar_comp: cascoded preamp, StrongARM latch and output latch with a delayed, gated strobe
 
 .subckt sar_comp inp inn clk cen q vbn pda vdda vssa
 
 * preamp
+* The cascode gates sit on vdda because no second bias line reaches the block. That leaves 0.21 V across the
+* cascodes at ff and 0.39 V across the input pair at ss.
 xmtail ptail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 9x sar_bias xmn1, 19 uA at tt
-xmin1 pon inp ptail vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.5 uA/um, gm/ID 15, matched to xmin2
-xmin2 pop inn ptail vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.7 fF cgg/um, 2.3 fF on top with Miller
-xrl1 vdda pon vssa sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm, output near vdda - 0.5 V
-xrl2 vdda pop vssa sky130_fd_pr__res_high_po_0p35 l=50 $ matched to xrl1
-xcl1 pon vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, pole near 140 MHz bounds the noise the latch sees
+xmin1 pcn inp ptail vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.44 um2 for 11 mV pair offset sigma, gm/ID 10 at 8.7 uA/um (L = 0.5 table)
+xmin2 pcp inn ptail vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ matched to xmin1, 2.1 fF on top
+xmc1 pon vdda pcn vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ removes the Miller capacitance and shields top from the latch
+xmc2 pop vdda pcp vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xmc1
+xrl1 vdda pon vssa sky130_fd_pr__res_high_po_0p35 l=61 $ 62 kohm, 0.6 V drop, gain 6.1 at tt
+xrl2 vdda pop vssa sky130_fd_pr__res_high_po_0p35 l=61 $ matched to xrl1
+xcl1 pon vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the latch gates a 1.5 ns pole that bounds the noise
 xcl2 pop vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcl1
 
 * StrongARM latch
 xmlt ltail lclk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast discharge of da, db
-xmli1 da pop ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 mV offset, divided by the preamp gain
-xmli2 db pon ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmli1
-xmln1 la lb da vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-xmln2 lb la db vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-xmlp1 la lb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-xmlp2 lb la vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+xmli1 da pop ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.4 for matching, offset divided by the preamp gain
+xmli2 db pon ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmli1
+xmln1 la lb da vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, L = 0.25 for matching
+xmln2 lb la db vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, L = 0.25 for matching
+xmlp1 la lb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, L = 0.25 for matching
+xmlp2 lb la vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, L = 0.25 for matching
 xmlr1 la lclk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset within 1 ns
 xmlr2 lb lclk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset within 1 ns
 xmlr3 da lclk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clears da, db so no decision is remembered
