@@ -32,6 +32,16 @@ capacitance on `top` from 1.47 to 2.30 fF.
 power-down. The delay is now a 41 kohm poly resistor into a 134 fF MIM cap, and the path only moves when `cen`
 is high and `pda` low, so the running clock draws nothing in power-down.
 
+**Trip-point spread.** The preamp's input pair was at minimum length (W/L 1.5/0.15), which gave the pair alone
+about 22 mV sigma, and the latch's minimum-length pair added more through a preamp gain of only 5.4, low because
+the pair's own output resistance sat in parallel with the loads. In the whole converter the trip point ranged
+from -22 to +45 mV over five mismatch samples. The pair is now cascoded at W/L 1.1/0.4 (about 11 mV sigma) and the
+latch pair is at L = 0.4 um behind a gain of 6.1. The cascode removes the Miller part of the input capacitance,
+so the longer pair still puts only 2.1 fF on `top`. Over a dozen pair shapes the offset followed gate area alone,
+and the input capacitance grows with the same area, so the Ctop budget holds the pair near 11 mV sigma. The
+comparator alone now trips at -7.8, -1.8, -18.0, +4.2 and +10.8 mV for seeds 1 to 5 at tt (comp_offset bench in
+plain ngspice runs, not the sign-off seeds).
+
 ## Bootstrap and drivers
 
 **Boost capacitor bottom dragged below ground.** While the boost capacitor charged vg at the start of tracking,
