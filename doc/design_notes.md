@@ -106,6 +106,18 @@ factor of the step, 0.905 at the D3 re-check against about 0.97 at the end, so w
 review). The comparator's offset has to come down, mostly the latch's share through more preamp gain, because
 the input device on `top` cannot grow within the Ctop budget.
 
+## Simulation
+
+**Codes at ff were simulator error.** With `reltol=1e-3` ngspice let the comparator decide residues of up to
+1.2 LSB against their sign at ff, and the same netlist gave codes up to 4 LSB apart when only the order of its
+subcircuits changed, while the residues on `top` stayed within 0.01 LSB. Every bench now runs with
+`reltol=1e-4`, which converts the nine inputs exactly at ff and tt in plain ngspice copies of the convert deck
+and costs about 25% more CPU.
+
+**Kick on top at the strobe.** The latch kicks `top` by about 5 mV for 0.2 ns through the few fF behind the top
+switch, while `ref` moves only 0.3 mV. The decision is set by then (0.07 LSB is decided right at ff), so nothing
+was changed.
+
 ## Controller
 
 **Code bits reversed.** The first bench run gave code 128 where 2 was expected, because the packed decision
