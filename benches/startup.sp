@@ -24,6 +24,8 @@ xbias pda vbn vdda_bias 0 sar_bias
 xcomp vref vref clk cen q vbn pda vdda_comp 0 sar_comp
 cq q 0 10f
 
+* Gear integration: trapezoidal steps make the supply current ring by 10% from step to step
+.option method=gear
 .tran 0.5n 2.2u
 .save i(vbias) i(vcomp)
 
