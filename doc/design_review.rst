@@ -29,8 +29,8 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - The latch strobes about 65% into the cycle from a gate-delayed clock, the step is budgeted per half at
        ss, and the bridges carry the controller's clock-to-output delay (2.5 ns).
      - ``make residue`` (convert at ss at 153.5 and 179.5 LSB printing the residue on ``top`` at every strobe,
-       recorded in ``doc/runs/residue_ss.txt``); ``comp_decide`` at every corner. The D12 strobe sweep is not
-       built yet (pending).
+       recorded in ``doc/runs/residue_ss.txt``, codes 153 and 179); ``comp_decide`` at every corner. The D12
+       strobe sweep is not built yet (pending).
    * - R3
      - Driver leakage alone could reach the 2 uA power-down limit at ff, 85 C.
      - serious
@@ -58,8 +58,8 @@ and the test or run that shows it. A run named here that is not built yet is on 
        still flagged valid.
      - moderate
      - The controller drives ``pda`` from its synchronised pd and drops the conversion under way.
-     - Controller bench, pd rising in each of the 16 cycles (``make ctrl-bench``; its sign-off row is pending);
-       a whole-converter run at ss with pd rising in cycle 14 is not built yet (pending).
+     - Controller bench, pd rising in each of the 16 cycles (``ctrl_bench`` row); a whole-converter run at ss
+       with pd rising in cycle 14 is not built yet (pending).
    * - R8
      - A thick-oxide bootstrapped switch has too little overdrive near full scale at ss.
      - moderate
@@ -69,7 +69,7 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - Top-side PMOS switches have little overdrive at ss, -40 C.
      - moderate
      - Top switches and vref legs are pfet_01v8_lvt.
-     - Ron tables of ``tools/sizing_tables.py`` at ss; the D12 strobe sweep of R2 (pending).
+     - Ron tables of ``tools/sizing_tables.py`` at ss; the D12 strobe sweep of R2 (not built yet, pending).
    * - C1
      - Wiring of a small section's top with 2 fF to bottom plates of sections not yet joined lowers the
        half-scale threshold by about 1.2 LSB, so code 127 goes missing while all nine inputs read right.
@@ -95,6 +95,8 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - Comparator offset divided by the charge-sharing factor shifts the early thresholds more than the late
        ones (0.6 LSB at D3 for 30 mV and 20 fF), which a constant offset in the model misses.
      - moderate
-     - Not built yet: the model must apply Vos/a with each step's top capacitance, and the offset must stay
-       within the missing-code budget.
-     - Pending with the model.
+     - The comparator's input pair is cascoded and longer, which brought its trip point to within 18 mV over
+       five mismatch samples at an unchanged 2.1 fF on ``top``. The model must still apply Vos/a with each
+       step's top capacitance (not built yet).
+     - ``comp_offset`` row (trip point within 30 mV, five samples at tt) and ``code_error_mismatch``; the
+       model's part is pending with the model.

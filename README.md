@@ -36,29 +36,49 @@ while dvalid is high, one cycle after its conversion ends.
 ## Results
 
 Every figure below comes from the schematic (transistor-level blocks with estimated wire loads and the
-controller through d_cosim), from `signoff sim signoff/gist_sar.toml BENCH --corner C` runs of 2026-12-24. No
-figure comes from an extracted layout yet, and the model is not built yet. Rows not met or not built are listed
-in `signoff/pending`.
+controller through d_cosim), from the `signoff run signoff/gist_sar.toml` that `.ci/run` made on a clean clone on
+2026-12-24. No figure comes from an extracted layout yet, and the model is not built yet. Rows not met or not
+built are listed in `signoff/pending`. The corner crossings (ss at 85 C, ff at 1.62 V and 85 C, passives
+against transistors) have not been run yet.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | function_tt, code error | within 1 LSB | 0 LSB | tt | convert |
-| code_error | within 1 LSB | RESULT_CODE_ERROR | ss, ff | convert |
-| code_error_mismatch | within 1 LSB, 5 samples | 6.01 LSB worst (0, 0, 0.81, 1.17, 6.01) | tt | convert, samples 1 to 5 |
-| offset error (reported) | none | +2 LSB | tt | convert |
-| gain error (reported) | none | 0 % | tt | convert |
-| wake | at most 2 us | 0.56 us (first code) | tt, ff | wake |
-| power | at most 250 uW | 68.7 uW | tt | power |
-| pd_current | at most 2 uA | 0.156 uA | ff | pd |
-| bias_startup | at most 1.5 us | 0.065, 0.087, 0.057 us | tt, ss, ff | startup |
+| code_error | within 1 LSB | 0 LSB at each corner | tt, ss, ff | convert |
+| code_error_mismatch | within 1 LSB, 5 samples | 0 LSB in every sample | tt | convert |
+| offset error (reported) | none | 0 LSB; -2 to +4 LSB over the samples | tt, ss, ff | convert |
+| gain error (reported) | none | 0 % | tt, ss, ff | convert |
+| wake | at most 2 us (stretch 1 us) | 0.56 us, the first code | tt, ss, ff | wake |
+| power | at most 250 uW | 69.1 uW | tt | power |
+| pd_current | at most 2 uA | 0.157 uA | ff | pd |
+| bias_startup | at most 1.5 us | 0.063, 0.071, 0.056 us | tt, ss, ff | startup |
+| missing codes, SNDR, model agreement | | not built yet | | model |
 
-Re-checks that the toggle started, per conversion of the tt convert run (inputs 128.5, 25.5, 230.5, 51.5,
-204.5, 179.5, 76.5, 153.5 and 102.5 LSB): 1, 2, 3, 3, 2, 4, 3, 3, 4. Power at tt by block: comparator
-44.8 uW, bias 7.3, drivers 5.3 from vdda and 6.8 from vref, array reference 3.0, bootstrap 1.4.
+All nine inputs (128.5, 25.5, 230.5, 51.5, 204.5, 179.5, 76.5, 153.5 and 102.5 LSB) give their ideal codes at tt,
+ss and ff. The re-checks that the toggle started were 1, 2, 2, 2, 2, 3, 3, 3 and 3 per conversion at each
+corner. Power at tt by block: comparator 44.7 uW, bias 7.3, drivers 5.3 from vdda and 6.7 from vref, array
+reference 3.0 and supply 0.6, bootstrap 1.4. In power-down at ff the bootstrap draws 0.147 uA of the 0.157 uA.
 
-The converter has 462 MOSFETs (28 array, 13 bias, 15 bootstrap, 42 comparator, 364 drivers), 261 MIM
-capacitors in the array and a few in the blocks. The first tt convert run simulated 4.55 us in 371 s of one core,
-about 81 s per simulated microsecond. A whole `signoff run signoff/gist_sar.toml` on 8 cores took SIGNOFF_TIME.
+The block benches, held to the architecture's budgets by rows of the project's own:
+
+| Figure | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| comparator decision for 0.25 LSB (ns) | 0.67 | 1.19 | 0.47 | 8 |
+| comparator strobe after the rising edge (ns) | 20.6 | 24.7 | 19.1 | about 20 |
+| comparator noise, estimate from .noise (uV rms) | 481 | 403 | 552 | 600 |
+| comparator capacitance on top (fF) | 2.09 | 2.12 | 2.10 | 2.8 |
+| comparator trip point, five samples (mV) | -10.2, -5.4, 18.0, -8.4, 1.2 | | | within 30 |
+| bootstrap Ron at 1.2 V (ohm) | 69.3 | 70.1 | 74.8 | |
+| largest thin-oxide stress (V) | 2.05 | 1.92 | 2.18 | 1.98, not met |
+| bottom-plate error at the sampling instant (LSB) | 0.039 | 0.037 | 0.043 | 0.25 |
+| driver leakage in power-down (uA) | 0.0003 | 0.0002 | 0.0028 | 0.5 |
+| top-switch sequence, smallest gap (ps) / time (ns) | 295 / 1.59 | 378 / 2.37 | 198 / 1.15 | 150 / 3 |
+
+The converter has 479 MOSFETs (43 array, 13 bias, 15 bootstrap, 44 comparator, 364 drivers) and 260 MIM
+capacitors in the array. The first tt convert run (reltol 1e-3, an earlier comparator and array) simulated
+4.55 us in 371 s of one core, about 81 s per simulated microsecond. At reltol 1e-4, which the latch needs, the tt
+convert run of the sign-off took 617 s, about 136 s per microsecond with all 8 cores busy. The whole
+`.ci/run` took 21 min 45 s on 8 cores, almost all of it the sign-off run.
 
 ## Getting started
 
@@ -71,12 +91,12 @@ make convert   # builds the controller and runs the whole converter at tt on the
 make test      # pytest, the controller bench and reset test, and signoff run on each configuration in signoff/
 ```
 
-`make convert` prints one line a conversion (`input 8: 153.50 LSB gives code 155 ...`), the re-checks of every
-conversion and the fitted figures. The codes sit 2 LSB above the ideal at tt because of the comparator's and the
-switches' offset, which the best-fit line removes.
+`make convert` prints one line a conversion (`input 8: 153.50 LSB gives code 153 ...`), the re-checks of every
+conversion and the fitted figures, for the typical run and five mismatch samples.
 
 Other targets: `make tables` (gm/ID, Ron and delay tables into build/tables), `make netlists` (regenerates the
-typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`, and `make wake`, `make power`,
+typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`, `make residue` (the residue on `top` at every strobe at ss, recorded in
+`doc/runs/residue_ss.txt`), and `make wake`, `make power`,
 `make pd` for single whole-converter runs.
 
 ## Verification
@@ -88,7 +108,7 @@ typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`, an
 | power | power_uw and each block's share, over four conversions of a full-scale 0.45 MHz sine |
 | pd | idd_ua in power-down with the clock running, after code 255 and after code 0, per block |
 | startup | settle_us, tail_ua and bias_ua of the bias loaded by the preamp |
-| comp_decide, comp_noise | decision time and strobe time, noise (an estimate from .noise), input capacitance |
+| comp_decide, comp_noise, comp_offset | decision and strobe time, kickback, noise (an estimate from .noise), input capacitance, trip point |
 | boot_ron, leg_track | switch resistance and device stress, bottom-plate error at the sampling instant |
 | drivers_leak, drivers_seq | driver leakage in power-down, top-switch sequence gaps and time |
 | ctrl_bench, ctrl_reset | controller failures against the search model, unknown outputs after reset |
