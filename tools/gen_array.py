@@ -82,12 +82,12 @@ def netlist():
     count = 0
     for net, section, units in plates:
         for _ in range(units):
-            lines.append(f"xc{count} {tops[section]} {net} {UNIT}")
+            lines.append(f"xc{count} {tops[section]} {net} {UNIT}  $ unit, 53 fF at tt, kT/C and matching")
             count += 1
     lines.append("")
     lines.append("* reference sample capacitor")
     for index in range(REF_UNITS):
-        lines.append(f"xcref{index} ref vssa {UNIT}")
+        lines.append(f"xcref{index} ref vssa {UNIT}  $ holds vref at sampling, 4 units against droop")
 
     lines.append("")
     lines.append("* top resets")
