@@ -118,6 +118,16 @@ and costs about 25% more CPU.
 switch, while `ref` moves only 0.3 mV. The decision is set by then (0.07 LSB is decided right at ff), so nothing
 was changed.
 
+**Start-up read as never settling.** In the first whole sign-off run the startup bench printed 2 us at ss and
+1.7 us at ff although the bias had started: with trapezoidal integration the comparator's supply current
+alternated between 16.65 and 18.22 uA from one time step to the next, so it never stayed within 2% of its final
+value. The planted start-up fault then looked useless because the row failed without it too. The bench now uses
+gear integration, and settles in 0.06 to 0.07 us at every corner.
+
+**Power and power-down benches printed nothing.** The first power and pd runs stopped with "vector is not
+available" because the results of `.meas` lines are not vectors in the `.control` block that follows `run`. The
+averages are now taken with `meas` inside the control block, with the window passed in by `.csparam`.
+
 ## Controller
 
 **Code bits reversed.** The first bench run gave code 128 where 2 was expected, because the packed decision
