@@ -53,7 +53,9 @@ cdout6 dout6 0 5f
 cdout7 dout7 0 5f
 cdvalid dvalid 0 5f
 
-.tran 0.1n {to2}
+.options klu
+* KLU and a 1 ns step limit move no residue by 0.05 LSB (doc/runs/residue_settings_ss.md)
+.tran 1n {to2}
 .save i(vboot) i(vdrv) i(varr) i(vcomp) i(vbias) i(vrefdrv) i(vrefarr)
 
 .csparam from1={from1} to1={to1} from2={from2} to2={to2}

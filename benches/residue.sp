@@ -50,7 +50,9 @@ cdout6 dout6 0 5f
 cdout7 dout7 0 5f
 cdvalid dvalid 0 5f
 
-.tran 0.1n 1.05u
+.options klu
+* KLU and a 1 ns step limit move no residue by 0.05 LSB (doc/runs/residue_settings_ss.md)
+.tran 1n 1.05u
 .save v(xdut.xcore.top) v(xdut.xcore.ref) v(xdut.xcore.xcomp.lclk) v(dvalid) v(dout0) v(dout1) v(dout2)
 + v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 

@@ -11,7 +11,7 @@
 .param lsb={vref/256}
 .param vwake=128.5
 * The converter sits in power-down from the start, so every bias node takes the level that power-down leaves.
-.param trel=300n period=31.25n
+.param trel=200n period=31.25n
 
 * supplies and reference
 vsup sup 0 {vdd}
@@ -48,7 +48,10 @@ cdout6 dout6 0 5f
 cdout7 dout7 0 5f
 cdvalid dvalid 0 5f
 
-.tran 0.1n 3.4u
+.options klu
+* KLU and a 1 ns step limit move no residue by 0.05 LSB (doc/runs/residue_settings_ss.md)
+* Four codes after release, so wake_post still sees three settled codes after one bad first code.
+.tran 1n 2.3u
 .save v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(pd)
 
 .control

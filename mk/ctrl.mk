@@ -36,4 +36,5 @@ ctrl-reset: $(CTRL_BUILD)/reset.vvp
 # Plain ngspice reads no $ROOT, so the deck is copied with the project's path put in.
 ctrl-smoke: $(CTRL_COSIM)
 	sed 's|\$$ROOT|$(CURDIR)|' benches/ctrl_cosim_smoke.sp > $(CTRL_BUILD)/ctrl_cosim_smoke.sp
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $(CTRL_BUILD)/.spiceinit
 	cd $(CTRL_BUILD) && ngspice -b ctrl_cosim_smoke.sp

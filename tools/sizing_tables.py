@@ -8,6 +8,7 @@ import argparse
 import csv
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -43,6 +44,10 @@ def junctions(width):
 
 
 def run_deck(text, folder):
+    # Plain ngspice takes the kit's settings only from a .spiceinit beside the deck; without them the hvt
+    # devices stop with BSIM parameter errors at ss.
+    shutil.copyfile(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/ngspice/spinit"),
+                    os.path.join(folder, ".spiceinit"))
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as handle:
         handle.write(text)

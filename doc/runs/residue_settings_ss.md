@@ -1,0 +1,36 @@
+# Residue at ss with the faster transient settings
+
+The whole converter at ss (schematic, 1.62 V, -40 C), inputs 153.5 and 179.5 LSB, residue on `top` against `ref`
+at every strobe. Both runs use the same netlists. The first is benches/residue.sp as it was (`.tran 0.1n`, Sparse),
+the second the same deck with `.options klu` and `.tran 1n` (a 1 ns step limit).
+
+    signoff sim benches/records.toml residue --corner ss
+
+| Strobe | 0.1 ns, Sparse (LSB) | 1 ns, KLU (LSB) | Difference (LSB) |
+|---|---|---|---|
+| 1 | -21.5994 | -21.5999 | -0.0005 |
+| 2 | 34.6518 | 34.6506 | -0.0012 |
+| 3 | -23.6479 | -23.6484 | -0.0005 |
+| 4 | 5.6950 | 5.6947 | -0.0003 |
+| 5 | -9.3077 | -9.3080 | -0.0003 |
+| 6 | 6.2112 | 6.2108 | -0.0004 |
+| 7 | -1.5845 | -1.5849 | -0.0004 |
+| 8 | 2.3026 | 2.3021 | -0.0005 |
+| 9 | -1.5434 | -1.5439 | -0.0006 |
+| 10 | 0.3655 | 0.3649 | -0.0006 |
+| 11 | -0.5955 | -0.5961 | -0.0006 |
+| 12 | -43.6848 | -43.6849 | -0.0001 |
+| 13 | 11.1804 | 11.1802 | -0.0002 |
+| 14 | -47.5439 | -47.5440 | -0.0001 |
+| 15 | -18.5369 | -18.5366 | +0.0003 |
+| 16 | 11.9739 | 11.9737 | -0.0002 |
+| 17 | -3.4476 | -3.4477 | -0.0000 |
+| 18 | 4.2155 | 4.2154 | -0.0001 |
+| 19 | -3.4714 | -3.4716 | -0.0002 |
+| 20 | 0.3176 | 0.3175 | -0.0000 |
+| 21 | -1.6402 | -1.6403 | -0.0001 |
+| 22 | -0.6593 | -0.6594 | -0.0001 |
+
+The largest difference is 0.0012 LSB (strobe 2, a 35 LSB residue), against the 0.05 LSB allowed. Both runs give
+codes 153 and 179. The run took 60.3 s of CPU with the old settings and 27.5 s with the new ones, started together
+on the same machine.
