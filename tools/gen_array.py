@@ -124,6 +124,11 @@ def netlist():
         lines.append(pfet(f"cjs{index}", f"ts{index}", "rst_d", f"ts{index}", "vdda",
                           JUNCTION_WIDTH[units], f"copy of xjs{index}"))
 
+    lines.append("* The main is sampled with xstm closed, so its channel charge is in the sample. The secondary first")
+    lines.append("* meets top at its first re-check, when xnrst opening gives top about half the charge that xsts then")
+    lines.append("* draws. This device leaves the other half on ts just after the resets.")
+    lines.append(f"xcsts ts rst_d ts vdda sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  "
+                 f"$ 0.45 fC, D3 threshold moved 0.45 LSB to the others' level at tt")
     lines.append("")
     lines.append("* comparator node selection")
     lines.append(pfet("stm", "top", "stm_b", "tm", "vdda", TOP_SWITCH_WIDTH, "minimum, Ctop <= Cu/16"))
