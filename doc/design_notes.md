@@ -106,6 +106,38 @@ factor of the step, 0.905 at the D3 re-check against about 0.97 at the end, so w
 review). The comparator's offset has to come down, mostly the latch's share through more preamp gain, because
 the input device on `top` cannot grow within the Ctop budget.
 
+**Re-checks on the secondary decided low.** The threshold bench (`signoff sim signoff/gist_sar.toml threshold
+--corner C`, schematic) put the D3 re-check 0.69 LSB below D1 at tt, 1.05 LSB at ff, and reversed right D1
+decisions near mid-scale. The main is sampled with `stm` closed, so that switch's channel charge is part of the
+sample, and at each later return the half charge that `stm` left on its way out and the half that `nrst` gives
+`top` on opening make up what `stm` draws on closing. The secondary meets `top` for the first time at its first
+re-check, where only the `nrst` half arrives, so `ts` comes up about 0.45 fC short, and stays short for every
+later re-check (0.28 LSB at D5, less as the secondary grows). A 0.55/0.15 pfet on `ts` gated by the delayed
+`rst_b` now leaves that charge just after the resets. A full lvt copy of `sts` overshot by 0.35 LSB and a
+0.42/0.15 pfet left 0.1 LSB. With it the spread of the thresholds went from 0.85 to 0.68 LSB at tt, 0.76 to
+0.65 at ss and 1.04 to 0.78 at ff.
+
+**Charge carried by top (R5).** What the thresholds still spread by is the charge that `top` takes away when it
+leaves an array, Ctop r, where r is the residue it leaves with. Taking Ctop as 4.7 fF, the error that this
+predicts for each decision, summed over every earlier departure from its own half and divided by that half's
+joined capacitance, leaves every threshold within 0.05 LSB of the common offset at tt, ss and ff, but for D5
+(0.04 to 0.1 LSB more). The worst case is the bench's 64.25 LSB input: D3 re-checks mid-scale with a 64 LSB
+residue, and `top` leaves the secondary with it, so the D5 re-check of node 64 sits 0.63 LSB low at tt. To bring
+the spread under 0.25 LSB, Ctop would have to be under about 1.5 fF, while the comparator input alone is 2.1 fF
+and the three minimum top switches and the wire about 2.6 fF. Attempts, each a tt threshold run:
+
+| Attempt | Change | Spread at tt | Result |
+|---|---|---|---|
+| 1 | first-connection charge on `ts` (above) | 0.68 LSB | kept; the switch-charge part is gone at every corner |
+| 2 | comparator input pair halved to W/L 0.55/0.4 (Ctop 3.6 fF) | 0.52 LSB | not kept; noise 661 uV against 600 |
+| 3 | `nrst` removed, so `top` carries one array's residue into the other | 1.25 LSB | not kept; D3 1.1 LSB high after a 64 LSB residue on the main |
+
+Presetting the secondary to its next node before `top` leaves it would remove the D5 case, but the carry that
+`top` takes from the main at D3 still moves D4 by 0.32 LSB (96.25 LSB input), and the main cannot be preset
+because a disagreeing re-check mirrors its next node. This was worked through with the carry estimate above and
+not simulated. The threshold row stays open with its figure, and the model of errors and noise carries the charge
+exactly, as the plan has it.
+
 ## Simulation
 
 **Codes at ff were simulator error.** With `reltol=1e-3` ngspice let the comparator decide residues of up to
