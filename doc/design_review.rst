@@ -29,8 +29,9 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - The latch strobes about 65% into the cycle from a gate-delayed clock, the step is budgeted per half at
        ss, and the bridges carry the controller's clock-to-output delay (2.5 ns).
      - ``make residue`` (convert at ss at 153.5 and 179.5 LSB printing the residue on ``top`` at every strobe,
-       recorded in ``doc/runs/residue_ss.txt``, codes 153 and 179); ``comp_decide`` at every corner. The D12
-       strobe sweep is not built yet (pending).
+       recorded in ``doc/runs/residue_ss.txt``, codes 153 and 179); ``comp_decide`` at every corner; the D12
+       strobe sweep at ss (``benches/d12_strobe.sp``, ``doc/runs/r2_strobe_sweep_ss.md``): every strobe from
+       8.8 ns to the nominal 24.7 ns after the rising edge decides D12 right, a margin of at least 15.9 ns.
    * - R3
      - Driver leakage alone could reach the 2 uA power-down limit at ff, 85 C.
      - serious
@@ -46,7 +47,10 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - Charge carried by ``top`` between the arrays shifts the next decision more than first stated.
      - moderate
      - Ctop at most Cu/16 (minimum top switches, a small comparator input), and the model carries the charge.
-     - Not built yet: the model's Ctop sweep and a transistor run at ff at 63.75 and 192.25 LSB (pending).
+     - ``threshold`` bench at tt, ss and ff: after a 64 LSB residue at D3 the D5 re-check of node 64 sits
+       0.63 LSB low at tt, as 4.7 fF of Ctop predicts (``thresholds`` row, pending, three attempts in
+       ``doc/design_notes.md``). The model's Ctop sweep and a transistor run at ff at 63.75 and 192.25 LSB are
+       not built yet (pending).
    * - R6
      - The sign-off runs would not fit the CI time with about 1300 devices.
      - moderate
@@ -58,8 +62,12 @@ and the test or run that shows it. A run named here that is not built yet is on 
        still flagged valid.
      - moderate
      - The controller drives ``pda`` from its synchronised pd and drops the conversion under way.
-     - Controller bench, pd rising in each of the 16 cycles (``ctrl_bench`` row); a whole-converter run at ss
-       with pd rising in cycle 14 is not built yet (pending).
+     - Controller bench, pd rising in each of the 16 cycles, failing on any dvalid of a conversion that
+       ``pda`` overlaps (``ctrl_bench`` row); the whole converter at ss with pd rising in cycle 14
+       (``benches/pd_cycle14.sp``, ``doc/runs/r7_pd_cycle14_ss.md``): D13 is decided before ``pda`` rises and
+       code 153 is right; with pd in cycle 13 the conversion is dropped without dvalid. A pd that rises in the
+       last cycle cannot stop that conversion behind a two-stage synchroniser, so the test is held to ``pda``
+       rather than to the pin.
    * - R8
      - A thick-oxide bootstrapped switch has too little overdrive near full scale at ss.
      - moderate
@@ -69,7 +77,7 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - Top-side PMOS switches have little overdrive at ss, -40 C.
      - moderate
      - Top switches and vref legs are pfet_01v8_lvt.
-     - Ron tables of ``tools/sizing_tables.py`` at ss; the D12 strobe sweep of R2 (not built yet, pending).
+     - Ron tables of ``tools/sizing_tables.py`` at ss; the D12 strobe sweep of R2 at ss.
    * - C1
      - Wiring of a small section's top with 2 fF to bottom plates of sections not yet joined lowers the
        half-scale threshold by about 1.2 LSB, so code 127 goes missing while all nine inputs read right.

@@ -87,6 +87,12 @@ for a moment between those two edges and couples 65 mV below ground, so three th
 A weak keeper on vg in that gap, or thick precharge devices with a wider precharge checked at ss and -40 C, are
 the next steps. The first cut stays in the design until a candidate passes every corner.
 
+**Bootstrap stress at a crossing.** At ff with resistors and capacitors high (1.98 V, 85 C) the largest
+thin-oxide stress is 2.24 V, between `vg` and the plate of a 16-unit group at the start of the tracking phase
+after a 0 to 1.2 V step: `vg` is boosted to 2.61 V within a nanosecond while the plate, on capacitors at their
+high corner, has only reached 0.37 V. It is the mechanism of the open ff row, made worse by the larger plates,
+and slowing the boost so that `vg` follows the plates (the third attempt above) is the way on.
+
 ## Array
 
 **Junction-switch charge shifted the late thresholds.** A closing junction switch takes about 2 fC per um of
@@ -138,6 +144,14 @@ because a disagreeing re-check mirrors its next node. This was worked through wi
 not simulated. The threshold row stays open with its figure, and the model of errors and noise carries the charge
 exactly, as the plan has it.
 
+**Junction switches leak at ff and 1.62 V.** At ff, 85 C and 1.62 V (a crossing, doc/runs/crossings.md) the
+whole converter gave 25.5 LSB as code 32 and its thresholds spread by 3.4 LSB. After a decision with a large
+residue the joined top sits up to 1.44 V high, 0.18 V under the gates of the off lvt junction switches, which
+then leak tens of nA from it into the sections not yet joined, so the next decisions on that half come out low
+(D2 by 1.9 LSB, D5 by 4.1 LSB at 64.25 LSB). The charge comes back when those sections join, so only the early
+decisions suffer. Standard-Vt junction switches (same width, copies alike) at L = 0.35 um left the larger
+sections unsettled at tt, and at L = 0.15 um brought the ff_low spread to 1.3 LSB only. The case is open.
+
 ## Simulation
 
 **Codes at ff were simulator error.** With `reltol=1e-3` ngspice let the comparator decide residues of up to
@@ -159,6 +173,12 @@ gear integration, and settles in 0.06 to 0.07 us at every corner.
 **Power and power-down benches printed nothing.** The first power and pd runs stopped with "vector is not
 available" because the results of `.meas` lines are not vectors in the `.control` block that follows `run`. The
 averages are now taken with `meas` inside the control block, with the window passed in by `.csparam`.
+
+**Strobe sweep through alterparam.** A first D12 strobe sweep re-ran the converter with `alterparam` and
+`reset` between runs, and one of twenty runs took another search path (code 89) that the same point did not
+give when run alone. The cause was not found. The sweep now gives every strobe time its own conversion in one
+transient. With a clock high time under about 1 ns at ss the strobe delay capacitor is not discharged, the
+latch is not reset and the previous decision repeats, so the clock needs a high time of at least 1 ns.
 
 ## Controller
 
