@@ -4,11 +4,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists tables convert wake power pd startup residue pytest test clean
+.PHONY: all netlists tables convert threshold wake power pd startup residue pytest test clean
 
-all: netlists ctrl-cosim
+all: netlists ctrl-cosim gds
 
 include mk/ctrl.mk
+include mk/array.mk
 
 # generated netlists, committed beside their generators
 netlists: spice/sar_array.spice spice/sar_drivers.spice spice/gist_sar.spice
@@ -29,6 +30,10 @@ tables:
 # whole converter at tt on the nine code-centre inputs
 convert: all
 	$(SIGNOFF) sim signoff/gist_sar.toml convert --corner tt
+
+# decision thresholds at tt, residue on top at every strobe
+threshold: all
+	$(SIGNOFF) sim signoff/gist_sar.toml threshold --corner tt
 
 wake power pd: all
 	$(SIGNOFF) sim signoff/gist_sar.toml $@ --corner $(if $(filter pd,$@),ff,tt)

@@ -89,7 +89,7 @@ def attenuations(points):
         mean_r = sum(r for _, r in pairs) / len(pairs)
         slope = (sum((x - mean_x) * (r - mean_r) for x, r in pairs)
                  / sum((x - mean_x) ** 2 for x in xs))
-        if not 0.5 < slope < 1.05:
+        if not 0.25 < slope < 1.05:
             raise RunError(f"D{index}: attenuation {slope:.3f} out of range")
         fitted[index] = slope
     result = {}

@@ -2,9 +2,6 @@
 """Types out spice/gist_sar.spice: the analog top with the controller through d_cosim."""
 import netlist as netlist_cli
 
-GROUPS = ([1, 1], [1, 1], [2, 1, 1], [4, 2, 1, 1], [8, 4, 2, 1, 1], [16, 8, 4, 2, 1, 1],
-          [32, 16, 8, 4, 2, 1, 1], [2, 1, 1], [2, 1, 1], [4, 2, 1, 1], [8, 4, 2, 1, 1],
-          [16, 8, 4, 2, 1, 1], [32, 16, 8, 4, 2, 1, 1])
 JM = [f"jm{k}" for k in range(2, 8)]
 JS = [f"js{k}" for k in range(2, 7)]
 SWITCHES = ["rst"] + JM + JS + ["stm", "sts", "nrst"]
@@ -15,14 +12,9 @@ OUTPUTS = ([f"lvl{i}" for i in range(57)] + ["trk", "rst"] + JM + JS
 INPUTS = ["clk", "rst_n", "pd", "q"]
 
 # estimated wire loads (fF)
-TOP_WIRE = 1.5
 REF_WIRE = 2.0
-PLATE_WIRE = 1.0
-PLATE_WIRE_PER_UNIT = 0.3
 VG_WIRE = 30.0
 VBUS_WIRE = 100.0
-RESET_GATE_WIRE = 20.0
-GATE_WIRE = 5.0
 VBN_WIRE = 10.0
 Q_WIRE = 5.0
 
@@ -36,7 +28,6 @@ def wrap(prefix, names, width=12):
 
 def core():
     plates = [f"b{i}" for i in range(57)]
-    units = [size for section in GROUPS for size in section]
     lvl = [f"lvl{i}" for i in range(57)]
     bars = [f"{name}_b" for name in SWITCHES]
     lines = ["* gist_sar: analog top with the controller through d_cosim",
@@ -69,16 +60,10 @@ def core():
     lines += ["xcomp ref top clk cen q vbn pda vdda_comp vssa sar_comp",
               "xbias pda vbn vdda_bias vssa sar_bias",
               "",
-              "* estimated wire loads",
-              f"cw_top top vssa {TOP_WIRE}f",
-              f"cw_ref ref vssa {REF_WIRE}f"]
-    for plate, size in zip(plates, units):
-        lines.append(f"cw_{plate} {plate} vssa {PLATE_WIRE + PLATE_WIRE_PER_UNIT * size:g}f")
-    lines += [f"cw_vg vg vssa {VG_WIRE}f", f"cw_vbus vbus vssa {VBUS_WIRE}f",
-              f"cw_rst_b rst_b vssa {RESET_GATE_WIRE}f"]
-    for name in bars[1:]:
-        lines.append(f"cw_{name} {name} vssa {GATE_WIRE}f")
-    lines += [f"cw_vbn vbn vssa {VBN_WIRE}f", f"cw_q q vssa {Q_WIRE}f", ".ends gist_sar_core", ""]
+              "* estimated wire loads; the array's plate, top and gate nets come from its extraction",
+              f"cw_ref ref vssa {REF_WIRE}f",
+              f"cw_vg vg vssa {VG_WIRE}f", f"cw_vbus vbus vssa {VBUS_WIRE}f",
+              f"cw_vbn vbn vssa {VBN_WIRE}f", f"cw_q q vssa {Q_WIRE}f", ".ends gist_sar_core", ""]
 
     lines += [".subckt gist_sar vdda vssa dvdd dvss vref vin clk rst_n pd",
               "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid",
