@@ -3,7 +3,7 @@
 .include spice/sar_bias.spice
 .include spice/sar_comp.spice
 .param vdd=1.8 dvdd=1.8 vref=1.2
-.param span=120m ramp=6.25u
+.param span=80m ramp=4.1667u
 
 * supplies and reference
 vsup sup 0 {vdd}
@@ -20,7 +20,8 @@ vpda pdasrc 0 pulse({dvdd} 0 50n 0.5n 0.5n 100u 200u)
 rpda pdasrc pda 50
 
 * inn through the array's source impedance, ramped down and back up by span/2 about vref
-* (0.6 mV a cycle), so the trip points are found to within one cycle's step
+* (0.6 mV a cycle), so the trip points are found to within one cycle's step. A trip point beyond
+* the 40 mV span, outside the row's 30 mV, leaves the measure unset and the run void.
 vtop topsrc 0 pwl(0 {vref+span/2} 0.5u {vref+span/2} {0.5u+ramp} {vref-span/2} {0.5u+2*ramp} {vref+span/2})
 rtop topsrc inn 2k
 ctop inn 0 0.5p

@@ -34,3 +34,21 @@ the second the same deck with `.options klu` and `.tran 1n` (a 1 ns step limit).
 The largest difference is 0.0012 LSB (strobe 2, a 35 LSB residue), against the 0.05 LSB allowed. Both runs give
 codes 153 and 179. The run took 60.3 s of CPU with the old settings and 27.5 s with the new ones, started together
 on the same machine.
+
+## Block benches
+
+The same settings were tried on the two block benches that carry the array, and the comparator's trip-point
+ramp was shortened to a span of 80 mV at the same 0.6 mV a cycle (it covers the row's 30 mV either way). Each
+pair of runs used the same netlists (the array extracted) at tt, started together:
+
+    signoff sim signoff/gist_sar.toml BENCH --corner tt
+
+| Bench | Figure | Before | After | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|---|
+| leg_track | err_max_lsb | 0.00917 | 0.00939 | 233 | 38 |
+| boot_ron | ron_1v2 (ohm) | 69.27 | 69.26 | 115 | 15 |
+| boot_ron | vgs_max (V) | 2.0959 | 2.0962 | | |
+| comp_offset | offset_mv, seeds 1 to 5 | -10.2, -5.4, 18.0, -8.4, 1.2 | -10.31, -5.51, 17.89, -8.51, 1.09 | 660 (5 runs) | 279 (5 runs) |
+
+The comp_offset figures before are those of the last sign-off run that the README records, on the same
+comparator. Every change is within the ramp's 0.6 mV step or a small fraction of the row's limit.
