@@ -46,7 +46,7 @@ cw_vg vg 0 30f
 cw_vbus vbus 0 100f
 
 .options klu
-* KLU and a 1 ns step limit move no residue by 0.05 LSB (doc/runs/residue_settings_ss.md)
+* KLU and a 1 ns step limit leave the figures as they were (doc/runs/residue_settings_ss.md)
 .tran 1n 1.02u
 .save v(vin) v(vbus) v(vg) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b16) v(b17) v(b18) v(b19) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25) v(b26) v(b27) v(b28) v(b29) v(b30) v(b31) v(b32) v(b33) v(b34) v(b35) v(b36) v(b37) v(b38) v(b39) v(b40) v(b41) v(b42) v(b43) v(b44) v(b45) v(b46) v(b47) v(b48) v(b49) v(b50) v(b51) v(b52) v(b53) v(b54) v(b55) v(b56)
 
