@@ -34,7 +34,8 @@ CORE = 16
 FRAME = 0.7          # met3 frame of the dummy ring, with via3 to the plane
 
 # switches and their buses
-FINGER_MAX = 2.0
+FINGER_MAX = 4.0
+END_CONTACTS = 1      # drain contacts at the top of each finger, source contacts at the bottom
 TRUNK_PITCH = 1.6     # met2 top trunks between met2 ground strips; also clears the met3 sheet cuts
 GATE_PITCH = 0.8
 PLATE_BUS_PITCH = 0.4
@@ -136,8 +137,10 @@ def bit_reversed(count):
 def place_half(half, pairs, placement):
     """Fill the column pairs (column, 15 - column) of one half, smallest sections in the central pair.
 
-    Each cell (c, r) has its partner at (15 - c, 15 - r), so every group of two or more units is
-    centred on the array's centre, and a section's two single-unit groups sit on partner cells."""
+    In the outer pairs each cell (c, r) has its partner at (15 - c, 15 - r), so every group of two or
+    more units is centred on the array's centre. The central pair mirrors only across the middle
+    (partner (15 - c, r)) and stacks its sections from the bottom edge up, smallest lowest, so that
+    the small tops reach the switch row in a few um."""
     plates = gen_array.bottom_plates()
     sections = [section for section in gen_array.sections() if section[0].startswith(half)]
     free = {column: CORE for column in pairs}
@@ -155,11 +158,17 @@ def place_half(half, pairs, placement):
                 index += 1
         shares.append((name, top, cells))
 
-    # largest block at the bottom of the column, the rest from the top down, so the smallest sit mid-column
+    # central pair from the bottom up, smallest first; elsewhere largest block at the bottom
     rows = {}
     for column in pairs:
         blocks = sorted(((name, take) for name, _, cells in shares for c, take in cells if c == column),
                         key=lambda block: block[1])
+        if column == pairs[0]:
+            row = CORE
+            for name, take in blocks:
+                rows[(name, column)] = range(row - take, row)
+                row -= take
+            continue
         blocks = blocks[-2::-1] + blocks[-1:]
         row = 0
         for name, take in blocks:
@@ -184,7 +193,8 @@ def place_half(half, pairs, placement):
             column, row = slots[slot]
             placement[(column, row)] = (top, label)
             partner = second_single if label == first_single else label
-            placement[(CORE - 1 - column, CORE - 1 - row)] = (top, partner)
+            mirror_row = row if column == pairs[0] else CORE - 1 - row
+            placement[(CORE - 1 - column, mirror_row)] = (top, partner)
 
 
 def place_units(units):
@@ -392,17 +402,27 @@ class Slice:
     """One transistor: gate contact on the left, drain rail above the diffusion, source rail below.
 
     A terminal on the bulk net goes straight into the tap rail. The other terminals rise to the top
-    trunks or drop to the gate bus, whichever holds the net; the drain drops only if the gate does too."""
+    trunks or drop to the gate bus, whichever holds the net; the drain drops only if the gate does too.
+    A junction node (tm, ts) always takes the source side, where a met1 strap under the row joins it."""
 
-    def __init__(self, device, tie, trunks):
+    def __init__(self, device, tie, trunks, strapped=()):
         self.device = device
         self.count, self.finger = fingers(device["w"])
         self.length = device["l"]
         self.lower, self.upper = device["s"], device["d"]
-        if self.upper == tie:
+        if self.upper == tie or (self.upper in strapped and self.lower not in strapped):
             self.lower, self.upper = self.upper, self.lower
         self.tie = tie
         self.joined = self.lower == self.upper
+        # a junction node is joined by a met1 strap under its switches, not by a trunk
+        self.strap = self.lower if self.lower in strapped else None
+        self.low_only = self.joined and self.strap is not None
+        # A copy of several fingers with drain and source on one net keeps its li off the gate bar:
+        # every column drops to the source rail from one contact at the foot of the finger, and the
+        # net rises from there.
+        self.down = self.joined and not self.low_only and self.count > 1
+        # A single-finger copy takes its gate contact below the finger, so no li crosses a gate bar.
+        self.foot_gate = self.joined and not self.low_only and self.count == 1
         self.up = {net: net in trunks for net in (device["g"], self.lower, self.upper)}
         if not self.up[self.upper] and self.up[device["g"]]:
             raise SystemExit(f"{device['name']}: drain on the gate bus while the gate is on a top trunk")
@@ -426,64 +446,99 @@ class Slice:
     def risers(self):
         """(net, x, goes up) of every riser."""
         result = [(self.device["g"], self.x_gate, self.up[self.device["g"]])]
-        if self.upper != self.tie:
+        if self.upper != self.tie and not self.low_only and not self.down:
             result.append((self.upper, self.x_drain, self.up[self.upper]))
-        if self.lower != self.tie and not self.joined:
+        if self.lower != self.tie and (not self.joined or self.down):
             result.append((self.lower, self.x_source, self.up[self.lower]))
         return result
 
-    def draw(self, drawing, yd0, y_up, y_low, y_tap, reach):
+    def draw(self, drawing, yd0, y_up, y_low, y_tap, reach, connectors):
         length, finger, count = self.length, self.finger, self.count
         drawing.rect("diff", self.x_diff, yd0, self.x_end, yd0 + finger)
         bar = yd0 + finger + 0.25
-        for k in range(count):
-            gx = self.x_diff + 0.29 + k * self.pitch
-            drawing.rect("poly", gx, yd0 - 0.13, gx + length, bar + 0.33)
-        last_gate = self.x_diff + 0.29 + (count - 1) * self.pitch + length
-        drawing.rect("poly", self.x_gate - 0.135, bar, last_gate, bar + 0.33)
-        drawing.box("licon", self.x_gate, bar + 0.165, 0.17, 0.17)
-        drawing.box("npc", self.x_gate, bar + 0.165, 0.37, 0.37)
-        stack(drawing, self.x_gate, bar + 0.165, "mcon", "via1")
+        gate_at = (self.x_gate, bar + 0.165)
+        if self.foot_gate:
+            gx = self.x_diff + 0.29
+            gate_at = (gx + length / 2, yd0 - 0.45)
+            half = max(length, 0.33) / 2
+            drawing.rect("poly", gx, gate_at[1], gx + length, yd0 + finger + 0.13)
+            drawing.rect("poly", gate_at[0] - half, gate_at[1] - 0.165, gate_at[0] + half, gate_at[1] + 0.165)
+        else:
+            for k in range(count):
+                gx = self.x_diff + 0.29 + k * self.pitch
+                drawing.rect("poly", gx, yd0 - 0.13, gx + length, bar + 0.33)
+            last_gate = self.x_diff + 0.29 + (count - 1) * self.pitch + length
+            drawing.rect("poly", self.x_gate - 0.135, bar, last_gate, bar + 0.33)
+        drawing.box("licon", *gate_at, 0.17, 0.17)
+        drawing.box("npc", *gate_at, 0.37, 0.37)
+        stack(drawing, *gate_at, "mcon", "via1")
 
-        # Only li runs along the diffusion, so drain and source meet side by side in li alone; each
-        # strip turns to met1 beyond the poly, drains above the gate bar and sources below the diffusion.
+        # Drains take the upper contacts of each finger and leave upwards, sources the lower ones and
+        # leave downwards, so the two li strips never lie side by side along the diffusion.
         contacts = max(1, int((finger - 0.12 - 0.17) // 0.34) + 1)
         first = yd0 + (finger - (contacts - 1) * 0.34) / 2
         ys = [first + i * 0.34 for i in range(contacts)]
+        upper, lower = ys, ys
+        if self.low_only:
+            upper = []
+        elif self.down:
+            lower = ys[:END_CONTACTS]
+        elif self.foot_gate:
+            upper = ys[-END_CONTACTS:]
+        elif contacts > 1 and not self.joined:
+            # li beside a gate fringes onto the other terminal's diffusion, so each side keeps only
+            # the contacts at its own end of the finger
+            upper, lower = ys[-END_CONTACTS:], ys[:END_CONTACTS]
         y_above, y_below = bar + 0.63, yd0 - 0.43
         for j, cx in enumerate(self.columns):
-            for cy in ys:
-                drawing.box("licon", cx, cy, 0.17, 0.17)
-            if j % 2 or self.joined:
-                drawing.rect("li", cx - 0.085, ys[0] - 0.185, cx + 0.085, y_above + 0.185)
+            if (j % 2 or self.joined) and not self.low_only and not self.down:
+                for cy in upper:
+                    drawing.box("licon", cx, cy, 0.17, 0.17)
+                drawing.rect("li", cx - 0.085, upper[0] - 0.165, cx + 0.085,
+                             y_above + 0.185)
                 drawing.box("mcon", cx, y_above, 0.17, 0.17)
                 drawing.rect("m1", cx - 0.13, y_above - 0.145, cx + 0.13, y_up + 0.16)
                 if j % 2:
                     via(drawing, "via1", cx, y_up)
             else:
-                drawing.rect("li", cx - 0.085, y_below - 0.185, cx + 0.085, ys[-1] + 0.185)
+                for cy in lower:
+                    drawing.box("licon", cx, cy, 0.17, 0.17)
+                drawing.rect("li", cx - 0.085, y_below - 0.185, cx + 0.085, lower[-1] + 0.165)
                 drawing.box("mcon", cx, y_below, 0.17, 0.17)
                 if self.lower == self.tie:
                     drawing.rect("m1", cx - 0.13, y_tap, cx + 0.13, y_below + 0.145)
+                elif self.strap:
+                    drawing.rect("m1", cx - 0.13, y_low - 0.145, cx + 0.13, y_below + 0.145)
                 else:
                     drawing.rect("m1", cx - 0.13, y_low - 0.16, cx + 0.13, y_below + 0.145)
                     via(drawing, "via1", cx, y_low)
 
-        if self.joined:
+        if self.joined and not self.low_only and not self.down:
             drawing.rect("m1", self.columns[0] - 0.13, y_up - 0.16, self.columns[-1] + 0.13, y_up + 0.16)
         drains = self.columns if self.joined else self.columns[1::2]
-        drawing.rect("m2", min(self.x_drain, drains[0]) - 0.16, y_up - 0.16, drains[-1] + 0.16, y_up + 0.16)
-        if self.lower != self.tie and not self.joined:
+        if not self.low_only and not self.down:
+            drawing.rect("m2", min(self.x_drain, drains[0]) - 0.16, y_up - 0.16, drains[-1] + 0.16,
+                         y_up + 0.16)
+        if self.strap:
+            self.strap_span = (self.columns[0] - 0.13, max(self.columns[-1], self.x_source) + 0.16)
+            if connectors.get(self.strap) == self.x_source and not self.joined:
+                via(drawing, "via1", self.x_source, y_low)
+        elif self.lower != self.tie and (not self.joined or self.down):
             drawing.rect("m2", self.columns[0] - 0.16, y_low - 0.16, self.x_source + 0.16, y_low + 0.16)
         starts = {self.x_gate: bar + 0.165, self.x_drain: y_up, self.x_source: y_low}
         for net, x, _ in self.risers():
+            if net == self.strap and connectors.get(net) != x:
+                continue
+            if x == self.x_gate and net == self.device["g"]:
+                reach.setdefault(net, []).append(gate_at)
+                continue
             reach.setdefault(net, []).append((x, starts[x]))
 
 
-def draw_switches(drawing, mosfets, trunks, left, y_up, lines, targets):
-    """The transistors in one row, grouped by kind. Rising risers keep the vertical pitch from each
-    other; the first riser of a net that is also clear of the array's lines is its connector, which
-    goes on up to the net's line trunk."""
+def draw_switches(drawing, mosfets, trunks, left, y_up, lines, rank, targets, strapped=()):
+    """The transistors in one row, grouped by kind and ordered by rank. Rising risers keep the vertical
+    pitch from each other and from the array's lines; one riser of each net with lines is its connector,
+    which goes on up to the net's line trunk."""
     kinds = [("sky130_fd_pr__nfet_01v8", "n", None), ("sky130_fd_pr__pfet_01v8_hvt", "p", "hvtp"),
              ("sky130_fd_pr__pfet_01v8_lvt", "p", "lvtn"), ("sky130_fd_pr__pfet_01v8", "p", None)]
     unknown = [m["name"] for m in mosfets if m["model"] not in [kind[0] for kind in kinds]]
@@ -491,14 +546,15 @@ def draw_switches(drawing, mosfets, trunks, left, y_up, lines, targets):
         raise SystemExit(f"no drawing for the device kind of {', '.join(unknown)}")
     yd0 = y_up - FINGER_MAX - 0.98
     y_low, y_tap = yd0 - 0.55, yd0 - 1.3
-    taken, reach, connectors = [], {}, {}
+    taken, rising, reach, connectors, placed, candidates, pieces = [], [], {}, {}, {}, {}, []
     line_nets = {net for net, _ in lines}
+    line_xs = [lx for _, lx in lines]
     x = left + 1.5
     well = None
     polarity_of = {model: polarity for model, polarity, _ in kinds}
     implant_of = {model: implant for model, _, implant in kinds}
     order = sorted(mosfets, key=lambda m: (polarity_of[m["model"]] == "p", m["model"] != kinds[1][0],
-                                           targets.get(m["name"], 0.0)))
+                                           rank.get(m["name"], 0.0)))
     runs = []
     for device in order:
         if runs and runs[-1][0] == device["model"]:
@@ -514,13 +570,15 @@ def draw_switches(drawing, mosfets, trunks, left, y_up, lines, targets):
         start = x
         diffs = []
         for device in devices:
-            piece = Slice(device, tie, trunks)
+            piece = Slice(device, tie, trunks, strapped)
             x = max(x, targets.get(device["name"], x) - 1.5)
 
             def fits(where, connect):
                 piece.place(where)
                 risers = [(net, rx) for net, rx, up in piece.risers() if up]
-                spaced = all(abs(rx - other) >= VERTICAL_PITCH for _, rx in risers for other in taken)
+                # a riser beside a line's end leaves a jogged plane strip that Magic flags (met4.5a)
+                spaced = all(abs(rx - other) >= VERTICAL_PITCH
+                             for _, rx in risers for other in taken + line_xs)
                 clear = any(all(abs(rx - lx) >= VERTICAL_PITCH for _, lx in lines)
                             for net, rx in risers if net in line_nets and net not in connectors)
                 return spaced and (clear or not connect)
@@ -530,13 +588,16 @@ def draw_switches(drawing, mosfets, trunks, left, y_up, lines, targets):
             if spot is None:
                 spot = next(x + 0.1 * step for step in range(10000) if fits(x + 0.1 * step, False))
             piece.place(spot)
+            placed[device["name"]] = spot
             for net, rx, up in piece.risers():
                 if up:
                     taken.append(rx)
+                    rising.append((net, rx))
                     clear = all(abs(rx - lx) >= VERTICAL_PITCH for _, lx in lines)
-                    if net in line_nets and net not in connectors and clear:
+                    if net in line_nets and clear:
+                        candidates.setdefault(net, []).append(rx)
                         connectors[net] = rx
-            piece.draw(drawing, yd0, y_up, y_low, y_tap, reach)
+            pieces.append(piece)
             diffs.append((piece.x_diff, piece.x_end))
             x = piece.right
         first, last = diffs[0][0], diffs[-1][1]
@@ -561,6 +622,25 @@ def draw_switches(drawing, mosfets, trunks, left, y_up, lines, targets):
             x += 1.0
         else:
             x += 1.2
+    # Each net's connector is the clear riser with the fewest risers of other tops beside it, and of
+    # those the nearest the middle of its lines, since it runs beside them up to the array.
+    for net, xs in candidates.items():
+        middle = sum(lx for other, lx in lines if other == net) / sum(1 for other, _ in lines if other == net)
+
+        def crowd(rx):
+            return sum(1 for other, ox in rising
+                       if other != net and (other in line_nets or other == "top") and abs(rx - ox) < 2 * VERTICAL_PITCH)
+        connectors[net] = min(xs, key=lambda rx: (crowd(rx), abs(rx - middle)))
+    spans = {}
+    for piece in pieces:
+        piece.draw(drawing, yd0, y_up, y_low, y_tap, reach, connectors)
+        if piece.strap:
+            low, high = piece.strap_span
+            old = spans.get(piece.strap, (low, high))
+            spans[piece.strap] = (min(low, old[0]), max(high, old[1]))
+    for low, high in spans.values():
+        drawing.rect("m1", low, y_low - 0.145, high, y_low + 0.145)
+
     # one vdda rail over every tap of the well
     drawing.rect("m1", well + 0.4, y_tap - 0.145, x - 1.5, y_tap + 0.145)
     drawing.label("m1", "vdda", well + 0.6, y_tap)
@@ -568,37 +648,45 @@ def draw_switches(drawing, mosfets, trunks, left, y_up, lines, targets):
     missing = sorted(line_nets - set(connectors))
     if missing:
         raise SystemExit(f"no riser clear of the array's lines for {', '.join(missing)}")
-    return reach, connectors, y_tap, yd0, x
+    return reach, connectors, y_tap, yd0, x, placed
 
 
-def place_targets(array, mosfets, trunks, lines, units):
-    """Where each transistor wants to sit: under the line nearest the centre of its most sensitive net.
-
-    A net is as sensitive as its first decision is small (top and tm join 2 units). A net with no line
-    of its own (top) sits between the nets that its switches join."""
+def joined_sizes(units):
+    """Units joined at the first decision that uses each top-side net; the smaller, the more sensitive."""
     joined, size = {}, {}
     for name, count, top in gen_array.sections():
         joined[name[0]] = joined.get(name[0], 0) + count
         size[top] = joined[name[0]]
     size["top"] = min(size.values())
     size["ref"] = sum(1 for _, top, _ in units if top == "ref")
-    centre = (array.left + array.right) / 2
-    where = {}
-    for net, x in lines:
-        if net not in where or abs(x - centre) < abs(where[net] - centre):
-            where[net] = x
-    for net in trunks:
-        if net not in where:
-            near = [where[other] for m in mosfets if net in (m["d"], m["s"])
-                    for other in (m["d"], m["s"]) if other in where]
-            where[net] = sum(near) / len(near) if near else centre
-    targets = {}
+    return size
+
+
+def row_rank(mosfets, size):
+    """Order of the switch row: the main sections' switches left of the comparator node's, the
+    secondary's right of them.
+
+    Every switch on a junction node (tm, ts) sits in one block next to the middle, with the largest
+    section's junction switch innermost, so that a met1 strap joins the node under its switches. The
+    resets and compensation copies of each section follow outside the block, the smallest first,
+    beside the end where its junction switch sits."""
+    junction = {"tm": -1, "ts": 1}
+    rank = {}
     for m in mosfets:
-        nets = [net for net in (m["d"], m["s"]) if net in where]
-        if nets:
-            key = min(nets, key=lambda net: (size.get(net, 1e9), net not in dict(lines)))
-            targets[m["name"]] = where[key]
-    return targets
+        nets = {m["d"], m["s"]}
+        tops = sorted(net for net in nets if net.startswith(("tm", "ts")) and net not in junction)
+        node = next((net for net in nets if net in junction), None)
+        if "top" in nets:
+            rank[m["name"]] = 0.5 * junction.get(node, 0)
+        elif node and not tops:
+            rank[m["name"]] = junction[node] * (1 + 0.01 * len(rank))
+        elif tops:
+            side = -1 if tops[0].startswith("tm") else 1
+            step = size[tops[0]].bit_length()
+            rank[m["name"]] = side * ((11 - step) if node else (10 + step))
+        else:
+            rank[m["name"]] = 100
+    return rank
 
 
 def land(drawing, x, y, holes3):
@@ -648,13 +736,27 @@ def draw_switch_region(drawing, array, port_list, units, mosfets, keep_out, line
     riser lands on both."""
     trunks, gates = buses(port_list, units, mosfets)
     line_nets = [net for net in trunks if any(top == net for top, _ in lines)]
+    # the most sensitive nets get the line trunks nearest the array and the device trunks nearest
+    # the switches, so that their verticals stay short
+    size = joined_sizes(units)
+    line_nets.sort(key=lambda net: (size.get(net, 1e9), net))
     line_y = {net: array.bottom - 0.9 - index * TRUNK_PITCH for index, net in enumerate(line_nets)}
     device_top = min(line_y.values()) - 0.6 - 0.9
-    device_y = {net: device_top - index * TRUNK_PITCH for index, net in enumerate(trunks)}
-    y_stack = min(device_y.values()) - 1.3
-    targets = place_targets(array, mosfets, trunks, lines, units)
-    reach, connectors, y_tap, yd0, row_end = draw_switches(drawing, mosfets, set(trunks), array.left,
-                                                           y_stack - 1.0, list(lines), targets)
+    strapped = {top for name, _, top in gen_array.sections() if name[1:] == "1"}
+    device_order = sorted((net for net in trunks if net not in strapped),
+                          key=lambda net: (-size.get(net, 1e9), net))
+    device_y = {net: device_top - index * TRUNK_PITCH for index, net in enumerate(device_order)}
+    y_stack = min(device_y.values()) - 1.9
+    rank = row_rank(mosfets, size)
+    # a dry run finds where the comparator node's switches land, then the row is moved to centre them
+    args = (mosfets, set(trunks), array.left, y_stack - 1.0, list(lines), rank)
+    placed = draw_switches(Drawing("scratch"), *args, {}, strapped)[-1]
+    first = min((m for m in mosfets if m["model"] == "sky130_fd_pr__pfet_01v8_lvt"),
+                key=lambda m: rank[m["name"]])
+    middle = [placed[name] for name, value in rank.items() if abs(value) <= 0.5]
+    offset = max(0.0, (array.left + array.right) / 2 - sum(middle) / len(middle))
+    targets = {first["name"]: placed[first["name"]] + 1.5 + offset}
+    reach, connectors, y_tap, yd0, row_end, _ = draw_switches(drawing, *args, targets, strapped)
     right = max(array.right, row_end + 0.5)
     gate_y = {net: yd0 - 2.2 - index * GATE_PITCH for index, net in enumerate(gates)}
 
@@ -674,7 +776,7 @@ def draw_switch_region(drawing, array, port_list, units, mosfets, keep_out, line
         line_spans.setdefault(top, []).append(x)
     for net, ends in reach.items():
         for x, y in ends:
-            if net not in device_y:
+            if net not in device_y and net not in strapped:
                 drawing.rect("m2", x - 0.16, gate_y[net] - 0.26, x + 0.16, y + 0.16)
                 drawing.box("via2", x, gate_y[net], 0.2, 0.2)
                 continue
@@ -684,15 +786,24 @@ def draw_switch_region(drawing, array, port_list, units, mosfets, keep_out, line
             holes3.append((x, y_stack))
             connector = connectors.get(net) == x
             vertical(x, y_stack, line_y[net] if connector else device_y[net])
-            land(drawing, x, device_y[net], holes3)
-            device_spans.setdefault(net, []).append(x)
+            if net in device_y:
+                land(drawing, x, device_y[net], holes3)
+                device_spans.setdefault(net, []).append(x)
             if connector:
                 land(drawing, x, line_y[net], holes3)
                 line_spans[net].append(x)
 
+    # Riser stubs of neighbouring switches face each other in met2 below the sheet, so a grounded met2
+    # finger between each pair reaches up into the sheet.
+    risers = sorted(x for net, ends in reach.items() if net in device_y or net in strapped for x, _ in ends)
+    for low, high in zip(risers, risers[1:]):
+        if high - low < 8.0:
+            middle = (low + high) / 2
+            drawing.rect("m2", middle - 0.15, y_stack - 0.7, middle + 0.15, y_stack + 1.2)
+
     # trunks in a grounded met2 sheet, each strip tied to the met3 sheet at both ends
     slots = draw_trunks(drawing, line_nets, line_y, line_spans, [])
-    slots += draw_trunks(drawing, trunks, device_y, device_spans, port_list)
+    slots += draw_trunks(drawing, device_order, device_y, device_spans, port_list)
     sheet = gdstk.rectangle((array.left, min(device_y.values()) - 0.8), (right, array.bottom))
     drawing.shapes("m2", gdstk.boolean(sheet, slots, "not"))
     levels = sorted(list(line_y.values()) + list(device_y.values()))
@@ -706,11 +817,15 @@ def draw_switch_region(drawing, array, port_list, units, mosfets, keep_out, line
              gdstk.rectangle((array.left, plane_bottom), (right, array.bottom))]
     drawing.shapes("m4", gdstk.boolean(plane, holes4, "not"))
     drawing.label("m4", "vssa", array.left + FRAME / 2, array.top - 2.0)
-    # cuts closer than 0.5 merge, so the sheet keeps no sliver under its minimum width
+    # Cuts closer than 0.5 merge, so the sheet keeps no sliver under its minimum width. Along the row of
+    # stacks, below every trunk, the sheet is left out altogether, because Magic flags the slivers
+    # between stacks (met3.3c).
     region = gdstk.rectangle((array.left, y_stack - 0.65), (right, array.bottom))
-    cuts = [gdstk.rectangle((x - 0.65, y - 0.65), (x + 0.65, y + 0.65)) for x, y in holes3]
-    cuts = gdstk.offset(gdstk.offset(cuts, 0.25, join="miter", use_union=True), -0.25, join="miter",
+    stacks = [x for x, y in holes3 if y == y_stack]
+    squares = [gdstk.rectangle((x - 0.65, y - 0.65), (x + 0.65, y + 0.65)) for x, y in holes3 if y != y_stack]
+    cuts = gdstk.offset(gdstk.offset(squares, 0.25, join="miter", use_union=True), -0.25, join="miter",
                         use_union=True)
+    cuts.append(gdstk.rectangle((min(stacks) - 0.65, y_stack - 0.65), (max(stacks) + 0.65, y_stack + 0.65)))
     drawing.shapes("m3", gdstk.boolean(region, cuts, "not"))
 
     # gate bus

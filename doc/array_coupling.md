@@ -3,7 +3,7 @@
 The array `sar_array` is drawn by `tools/draw_array.py` as one flat cell in `build/gds/sar_array.gds`. The script
 takes every device from `spice/sar_array.spice` and the section plan from `tools/gen_array.py`, so a new switch
 in the netlist is placed and wired without a change to the drawing. A new device kind needs one entry in the
-script's list of kinds. The cell is 209 um by 213 um, 44,463 um² (`sar_array.area_um2` of the lvs check).
+script's list of kinds. The cell is 209 um by 212 um, 44,267 um² (`sar_array.area_um2` of the lvs check).
 
 ![sar_array as drawn](sar_array.png)
 
@@ -19,17 +19,19 @@ each side column of the ring. Rows are 6.8 um apart. Columns are 6.5 um apart wh
 and wider at the nine channels that carry the top lines.
 
 The main half uses columns 0, 3, 4, 7, 8, 11, 12 and 15, the secondary half the others, so the two halves
-alternate in pairs of columns across the array. Every core cell (c, r) has a partner at (15 - c, 15 - r) with
-the same section and group. Every group of two or more units is therefore centred exactly on the array's
-centre. The two single-unit groups of a section sit on a pair of partner cells next to the centre (b0 at
-(7, 7) and b1 at (8, 8) for M1). The central column pairs hold M1 to M5 and S1 to S4, the next pairs M6 and S5,
-and the outer ones M7 and S6. Within its columns each group is spread in bit-reversed order.
+alternate in pairs of columns across the array. The central pairs (7, 8) and (6, 9) hold the small sections,
+M1 to M5 and S1 to S4. They are stacked from the bottom edge up, smallest lowest, and each cell (c, r) has its
+partner at (15 - c, r). M1 therefore sits on (7, 15) and (8, 15), right above the switch row, and its top
+reaches the row in a few um. These sections are centred across the array but not along the columns. The
+larger sections (M6, M7, S5 and S6) fill the outer pairs, where each cell (c, r) has its partner at
+(15 - c, 15 - r), so each of their groups is centred exactly on the array's centre. Within its columns
+each group is spread in bit-reversed order.
 
 ## Wiring and shielding
 
 | Layer | In the array | Under the array |
 |---|---|---|
-| met1 | one bottom-plate track per group under each column, up to the plate bus | device wiring, vdda tap rail |
+| met1 | one bottom-plate track per group under each column, up to the plate bus | device wiring, `tm` and `ts` straps, vdda tap rail |
 | met2 | grounded sheet over the tracks; plate bus above the array (ports b0 to b56) | top trunks between grounded strips |
 | met3 | bottom plates; ring frame and channel shields, grounded | grounded sheet between trunks and verticals; gate bus (ports rst_b to nrst_b, vref) |
 | met4 | top pads, stubs and lines in slots of a grounded plane | top verticals in slots of the same plane |
@@ -38,10 +40,11 @@ Each unit's bottom plate reaches its track through a met3 tab and a via2 and via
 plate is contacted by via3 to a met4 pad, and a short stub leads to the unit's line in the neighbouring channel.
 In a column each section's units form one block, and the line of the lowest block runs nearest the column, so
 no stub crosses another line. Lines leave the array at the bottom and land on the first tier of met2 trunks.
-The transistors' risers land on the second tier, and one riser of each net clear of the channels connects
-the two tiers.
+The transistors' risers land on the second tier, and one riser of each net (its connector) joins the two
+tiers. The most sensitive nets (the smallest joined capacitance first) get the line trunks nearest the array
+and the device trunks nearest the switches, so their verticals are the shortest.
 
-We found in Magic's model three paths from a top to other nets, and the drawing closes each one:
+Magic's model gives three paths from a top to other nets, and the drawing closes each one:
 
 - Magic's capacitance tables leave capm out. A top pad therefore couples to any met1 or met2 track that passes under
   its unit, although the bottom plate lies in between. The grounded met2 sheet covers the tracks.
@@ -50,6 +53,36 @@ We found in Magic's model three paths from a top to other nets, and the drawing 
   1.34 um from the capm, the closest spacing that Magic allows.
 - Top lines side by side couple by several fF over a column. Each line and each vertical has its own slot in
   the plane, with a grounded guard between slots.
+
+## Switch row
+
+The switch row is ordered around the comparator node. The switches of `top` (`xstm`, `xnrst`, `xsts`) sit
+together, and every switch on `tm` sits in one block to their left, with `xrstm1` and the junction switches,
+the largest section's innermost. The secondary's block mirrors it on the right. A met1 strap under each block
+joins the sources of its switches, so `tm` and `ts` need no device trunk. One riser takes each strap up to its
+line trunk. It is the one with the fewest risers of other tops (and of `top`) within 3.2 um, and of those the
+nearest the node's lines. The resets and compensation copies of each section sit just outside its block, the
+smallest section nearest, beside the end that holds its junction switch.
+
+Each transistor is drawn with fingers up to 4 um wide. Where a finger holds more than one contact, the drain
+takes one contact at the top end and leaves upwards, and the source takes one at the bottom end and leaves
+downwards. The li of one terminal then never runs beside the other terminal's li or diffusion for more than
+about 0.3 um. In Magic's model an li strip also fringes onto the diffusion across the gate. With contacts
+along the whole finger, drain and source li ran side by side, and `tm` had 0.93 fF to `tm7`.
+
+A compensation copy has drain and source on one net. A copy of one finger takes its gate contact below the
+finger, and a copy of several fingers takes all its contacts at the foot of the fingers, so that no li
+crosses a gate bar. Every li crossing of a bar adds about 0.04 fF between `rst_d`
+and the copy's top, which is a large share of the small sections' compensation charge.
+
+Note that one contact per finger end raises the source and drain resistance of the switches, since the
+current runs along the diffusion to that contact. Magic extracts capacitance only, so the benches do not see
+it. The settling of the resets and junction switches at ss still has to be checked with that resistance
+added.
+
+Grounded met2 fingers stand between neighbouring risers where they leave the row, and the met3 sheet is left
+out along the row of via stacks (Magic flags the narrow slivers that remain there otherwise). No riser comes
+within 1.6 um of a line, to avoid a jogged plane strip that Magic flags (met4.5a).
 
 ## Couplings of the top plates
 
@@ -69,32 +102,37 @@ sampling instant (another top or a gate), under the same worst-case rule.
 
 | Top | S (units) | Ground (fF) | Plate | C (aF) | Shift (LSB) | Other net | C (aF) | Shift (LSB) |
 |---|---|---|---|---|---|---|---|---|
-| tm | 2 | 129.1 | none | 0 | 0 | tm7 | 925.0 | 2.234 |
-| tm2 | 4 | 87.2 | none | 0 | 0 | tm | 177.4 | 0.214 |
-| tm3 | 8 | 94.3 | none | 0 | 0 | tm | 191.3 | 0.116 |
-| tm4 | 16 | 108.5 | none | 0 | 0 | tm | 237.1 | 0.072 |
-| tm5 | 32 | 138.7 | none | 0 | 0 | tm | 347.9 | 0.053 |
-| tm6 | 64 | 191.1 | none | 0 | 0 | rst_d | 612.0 | 0.046 |
-| tm7 | 128 | 334.8 | none | 0 | 0 | rst_d | 1151.0 | 0.043 |
-| ts | 4 | 113.0 | none | 0 | 0 | ts6 | 931.1 | 1.124 |
-| ts2 | 8 | 106.5 | none | 0 | 0 | ts | 209.3 | 0.126 |
-| ts3 | 16 | 117.0 | none | 0 | 0 | ts | 237.1 | 0.072 |
-| ts4 | 32 | 125.9 | none | 0 | 0 | rst_d | 338.0 | 0.051 |
-| ts5 | 64 | 161.7 | none | 0 | 0 | rst_d | 612.3 | 0.046 |
-| ts6 | 128 | 244.2 | none | 0 | 0 | rst_d | 1154.0 | 0.044 |
-| top | 2 | 4.2 | none | 0 | 0 | tm | 148.4 | 0.358 |
-| ref | 4 | 74.3 | none | 0 | 0 | rst_b | 56.8 | 0.069 |
+| tm | 2 | 27.1 | none | 0 | 0 | jm7_b | 218.5 | 0.528 |
+| tm2 | 4 | 38.1 | none | 0 | 0 | tm3 | 60.3 | 0.073 |
+| tm3 | 8 | 61.7 | none | 0 | 0 | tm | 71.0 | 0.043 |
+| tm4 | 16 | 92.9 | none | 0 | 0 | tm3 | 65.6 | 0.020 |
+| tm5 | 32 | 132.9 | none | 0 | 0 | rst_b | 68.8 | 0.010 |
+| tm6 | 64 | 183.0 | none | 0 | 0 | rst_b | 402.1 | 0.030 |
+| tm7 | 128 | 331.7 | none | 0 | 0 | rst_b | 506.9 | 0.019 |
+| ts | 4 | 48.6 | none | 0 | 0 | js6_b | 219.1 | 0.265 |
+| ts2 | 8 | 73.2 | none | 0 | 0 | ts3 | 113.2 | 0.068 |
+| ts3 | 16 | 103.6 | none | 0 | 0 | ts2 | 113.2 | 0.034 |
+| ts4 | 32 | 171.4 | none | 0 | 0 | rst_b | 92.0 | 0.014 |
+| ts5 | 64 | 184.2 | none | 0 | 0 | rst_b | 402.1 | 0.030 |
+| ts6 | 128 | 243.0 | none | 0 | 0 | rst_d | 355.4 | 0.013 |
+| top | 2 | 5.4 | none | 0 | 0 | nrst_b | 42.3 | 0.102 |
+| ref | 4 | 77.9 | none | 0 | 0 | ts6 | 48.9 | 0.059 |
 
 No top has any capacitance to a bottom plate of another section in the extracted netlist, so the design
 review's case C1 is met with no shift at all. The script also lists each top's capacitance to every net.
 
-The couplings to other nets are larger. A top couples to the main or secondary junction node (`tm`, `ts`)
-mostly through its junction switch. Drain and source li fingers of the switch lie side by side along the
-diffusion, and the rails and risers add to that. `tm` has 2.38 fF to `tm2` to `tm7` in all, 0.93 fF of it
-to `tm7`. The compensation copies put their gate `rst_d` close to their section's top in the same way. These
-couplings are not bottom-plate couplings, but a floating top moves when its plates park after sampling, so
-they move thresholds in the same way (next section). The large capacitance to ground (129 fF on `tm`) comes
-from the guarded lines and trunks. It lowers the attenuation of the early steps but moves no threshold.
+The couplings from a junction node to its sections' tops are now small. `tm` has 0.22 fF to `tm2` to `tm7` in
+all (0.071 fF to `tm3`, 0.051 fF to `tm7`), and `ts` has 0.12 fF to `ts2` to `ts6`. Two top-to-top
+couplings still exceed 0.1 LSB under the worst-case rule, `tm` to `tm3` (71 aF, 0.17 LSB) and `tm` to
+`tm7` (51 aF, 0.12 LSB), and `top` to `ts` is at the bound (41 aF, 0.100 LSB). The largest entries are
+gates of the junction switches, which are static until their own join.
+
+The ground capacitance of `tm` fell from 129 fF to 27 fF and that of `ts` from 113 fF to 49 fF, because M1
+and S1 now sit at the bottom edge and the long device trunks of the junction nodes are gone. What remains is
+mainly the connector riser, which crosses all 27 trunk tiers (43 um in a slot of the plane), the line trunk
+and the strap. The small
+sections' tops are still above 10 % of their S (`tm2` 38 fF, `tm3` 62 fF, `tm4` 93 fF, `ts2` 73 fF, `ts3`
+104 fF, and `ts4` just above at 171 fF), and `top` rose from 4.2 fF to 5.4 fF.
 
 ## Threshold error on the extracted array
 
@@ -104,35 +142,39 @@ code 127 (vin = 0.595 V, toggling at D2, the re-check on S1 through `sts`, back 
 pulse, then the main alone to D12). A second conversion at 0.52 V gives each step's attenuation. The limit
 is 0.25 LSB.
 
-| Corner | Extracted array (LSB) | D1 error (LSB) | D1 attenuation |
-|---|---|---|---|
-| tt | 1.77 | -2.41 | 0.42 |
-| ss | 1.48 | -1.97 | 0.45 |
-| ff | 2.14 | -2.97 | 0.38 |
+| Corner | Extracted array (LSB) | D1 error (LSB) | D1 attenuation | Largest error (LSB) |
+|---|---|---|---|---|
+| tt | 0.169 | -0.02 | 0.65 | +0.31 at D4 |
+| ss | 0.205 | -0.02 | 0.67 | +0.33 at D4 |
+| ff | 0.187 | -0.02 | 0.62 | +0.32 at D3 |
 
 The same deck on the schematic (`signoff sim signoff/sar_array.toml array_threshold --corner tt --schematic`)
 gives 0.19 LSB at tt with a D1 attenuation of 0.85.
 
-The errors on the extracted array fall as the joined capacitance grows (tt: -2.41, -0.75, -0.43, -0.27,
--0.12, -0.02 and 0.04 LSB at D1, D2, D4, D6, D8, D10 and D12, and -1.14 LSB at the re-check D3). A fixed
-charge against a capacitance that doubles with each step behaves like that. The couplings of `tm` to the
-floating tops account for the D1 figure. Those tops drop by about 0.9 vin when the plates park, so 2.38 fF
-against the 106 fF of M1 moves the half-scale node (0.6 V) by 0.6 x 2.38 x 0.9 / 106 V = 12 mV. That is about
-2.6 LSB, against the -2.41 LSB of the bench. The row therefore stays failing until the switches' drain-source
-capacitance is made small enough or compensated like their channel charge. The drawing cannot remove it,
-because drain and source of a transistor always face each other along its width.
+At tt the errors are -0.02, 0.01, 0.26, 0.31, 0.23, 0.13, 0.14 and 0.11 LSB at D1, D2, D3 (the re-check), D4,
+D6, D8, D10 and D12. The row is set by the spread from D1 to D3 and D4. D4 is the first decision after the
+return from the secondary and the first with M3 joined, and on the schematic it is 0.16 LSB.
+
+When `tm3`, say, floats while its plates park, the coupling from `tm` to that top takes part of each plate step
+on M1 away, so an early step sees less than the attenuation that the bench measures with vin. We checked
+how much each kind of coupling moves the thresholds by deleting it from the tt netlist of the extracted
+array (build/signoff/sar_array/spec/array_threshold/tt) and running the deck again with plain ngspice. That
+deck gives 0.169 LSB as it is. Without the couplings from `tm` and `ts` to their sections' tops it gives
+0.142 LSB, with D1 at +0.18 LSB. Without the couplings from `rst_d` to the tops it gives 0.183 LSB, with D3
+at -0.02 LSB. Note that the remaining couplings from `tm` to its sections' tops and the coupling of the
+reset gate `rst_b` to `tm` (0.109 fF, where the strap passes the gate riser of `xrstm1`) move D1 in opposite
+directions and largely cancel. Removing the couplings to the sections' tops alone moves D1 by +0.20 LSB.
 
 ## What was run
 
-`signoff run signoff/sar_array.toml` took about 20 s on this machine. It passes drc (KLayout and Magic), lvs and pex,
-and fails the `threshold_error` row at all three corners. Magic reports 34 "device missing 1 terminal"
-warnings, one per finger of the compensation copies, whose source is their own drain. Magic joins the two
-terminals as the schematic does.
+`signoff run signoff/sar_array.toml` took about 20 s on this machine. It passes drc (KLayout and Magic), lvs,
+pex and the `threshold_error` row at tt, ss and ff. Magic reports 34 "device missing 1 terminal" warnings, one
+per finger of the compensation copies, whose source is their own drain. Magic joins the two terminals as the
+schematic does.
 
 The planted fault `array_swapped_straps` (`tests/faults/array_swapped_straps.patch`) places the plate bus
-tracks in name order while the tabs use number order. Built by `make gds`, it was caught by lvs: 106 nets
-against 92, with plates of b3, b4, b5, b9 and others on the wrong strap. That run used a copy of the project
-whose Makefile includes `mk/array.mk`. Until the project's Makefile includes it, `make gds` has no rule and
-the fault check reports an error.
+tracks in name order while the tabs use number order. Built by `make gds` in the sign-off's copy of the
+project, it is caught by lvs.
 
-Mismatch, the whole converter on the extracted array and the corner crossings were not run.
+Mismatch, the whole converter on the extracted array, the corner crossings and the switches' settling with
+the diffusion resistance of the end contacts were not run.
