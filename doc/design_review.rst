@@ -82,9 +82,13 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - Wiring of a small section's top with 2 fF to bottom plates of sections not yet joined lowers the
        half-scale threshold by about 1.2 LSB, so code 127 goes missing while all nine inputs read right.
      - serious
-     - Not built yet: the model must take every top-to-bottom-plate capacitance from the extracted array, and
-       the array layout must screen small sections' tops.
-     - Pending with the model and the array layout.
+     - The drawn array keeps every top away from other sections' plate straps, with grounded met2 and met3
+       between a top and any track under or beside it. The extracted array has no capacitance from any top
+       to a bottom plate of another section. The model must still take every such capacitance from the
+       extraction (not built yet).
+     - ``tools/array_coupling.py`` on ``build/extracted/sar_array.spice`` (``doc/array_coupling.md``, every
+       shift 0 LSB); the ``threshold_error`` row of ``signoff/sar_array.toml`` on the extracted array; the
+       whole converter's ``code_error`` rows, which simulate the extracted array.
    * - C2
      - A late q read by some registers as 1 and by others as 0 puts the array on a node the controller does not
        assume, and the code is wrong by tens of LSB.

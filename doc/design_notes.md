@@ -152,6 +152,29 @@ then leak tens of nA from it into the sections not yet joined, so the next decis
 decisions suffer. Standard-Vt junction switches (same width, copies alike) at L = 0.35 um left the larger
 sections unsettled at tt, and at L = 0.15 um brought the ff_low spread to 1.3 LSB only. The case is open.
 
+## Array layout
+
+Figures in this section come from the extracted array (`signoff run signoff/sar_array.toml`, row
+threshold_error, limit 0.25 LSB, 0.19 LSB on the schematic at tt).
+
+**Tops coupled to each other through Magic's view of the array.** The first extraction put D1 39 LSB off. Magic
+leaves capm out of its capacitance tables, so a top pad coupled to every met1 or met2 track under its unit
+through the bottom plate. The plate rings fringed up to any met4 within a few um, which only met3 stops, and
+top lines side by side coupled by several fF over a column (tm to tm2 24 fF). The tracks now run on met1 under
+a grounded met2 sheet, every channel has a grounded met3 shield 1.34 um from the capm, and every top line has a
+slot of its own with a grounded guard. No top now couples to a bottom plate of another section.
+
+**Tops heavy with wiring.** The fixed first cut carried 129 fF to ground on `tm` against its own 106 fF and
+113 fF on `ts`, from long guarded trunks to a distant switch row, and the junction switches' drain and source
+straps ran side by side along their width (tm to tm7 0.93 fF). D1's attenuation fell from 0.85 to 0.42, and
+because `tm` then moved much less than the floating sections when the plates parked, the junction switches'
+drain-source capacitance put 2.4 LSB on D1 (row 1.77 LSB at tt, 2.14 at ff). The small sections (M1 to M5,
+S1 to S4) now sit in the central columns right above the switch row, mirrored left to right only, the `tm`
+and `ts` switches sit in two blocks under a met1 strap each, and every finger is at most 4 um with its drain
+contacted at one end and its source at the other. `tm` is now 27 fF, `ts` 49 fF, `tm` to its sections 0.22 fF
+in all, and the row is 0.17, 0.21 and 0.19 LSB at tt, ss and ff. The contact resistance of the end-contacted
+fingers is not extracted (capacitance only) and was not simulated.
+
 ## Simulation
 
 **Codes at ff were simulator error.** With `reltol=1e-3` ngspice let the comparator decide residues of up to
