@@ -34,11 +34,7 @@ xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b
 + b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39 b40 b41 b42 b43 b44 b45 b46 b47 b48 b49 b50 b51 b52 b53 b54 b55 b56
 + top ref vref rst_b jm2_b jm3_b jm4_b jm5_b jm6_b jm7_b js2_b js3_b js4_b js5_b js6_b stm_b sts_b nrst_b vdda 0 sar_array
 
-* estimated wire loads
-cw_stm_b stm_b 0 5f
-cw_sts_b sts_b 0 5f
-cw_nrst_b nrst_b 0 5f
-cw_top top 0 1.5f
+* the gate and top lines' own loads come from the drawn array
 
 .tran 10p 180n
 .save v(stm) v(sts) v(stm_b) v(sts_b) v(nrst_b) v(vdda)

@@ -56,7 +56,6 @@ xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b
 * estimated wire loads
 cw_vg vg 0 30f
 cw_vbus vbus 0 100f
-cw_rst_b rst_b 0 20f
 
 .options klu
 * KLU and a 1 ns step limit leave the figures as they were (doc/runs/residue_settings_ss.md)

@@ -27,6 +27,12 @@ JOIN_SWITCH = {2: 1, 3: 1, 4: 2, 5: 4, 6: 8, 7: 16}
 SECONDARY_JOIN_SWITCH = {2: 1, 3: 2, 4: 4, 5: 8, 6: 16}
 RESET_SWITCH_TOTAL = 66
 
+# The drawn array puts 27 to 28 fF on stm_b, sts_b and nrst_b. At 0.84 um the top reset pulse shrank to
+# 0.24 ns at tt and left part of the last residue on top.
+NRST_GATE_LOAD_FF = 30
+NRST_GATE_WIDTH = 2.5
+TOP_GATE_WIDTH = 2
+
 
 def device(name, drain, gate, source, bulk, model, width, length, reason):
     width = round(width, 2)
@@ -79,12 +85,12 @@ def sequencer_lines(side, request):
             (f"{side}3", f"{side}2", 0.42, 0.42, 1.0),
             (f"{side}4", f"{side}3", 0.42, 0.42, 0.35),
             (f"{side}5", f"{side}4", 0.42, 0.42, 0.35),
-            (f"{side}6", f"{side}5", 0.42, 0.42, 1.0)]
+            (f"{side}6", f"{side}5", 0.84, 0.84, 0.8)]
     for output, node_in, p_width, n_width, length in taps:
         lines += inverter(f"d{output}", output, node_in, p_width, n_width,
                           f"delay stage, L={length:g}", length)
-    lines += nand(f"{request}b", f"{request}_b", request, f"{side}6", 0.84, 0.84,
-                  "opens at once, closes after the reset pulse")
+    lines += nand(f"{request}b", f"{request}_b", request, f"{side}6", TOP_GATE_WIDTH, TOP_GATE_WIDTH,
+                  f"opens at once, closes after the reset pulse, {NRST_GATE_LOAD_FF} fF of drawn line")
     return lines
 
 
@@ -140,17 +146,17 @@ def netlist():
     lines += sequencer_lines("m", "stm")
     lines += sequencer_lines("s", "sts")
     lines.append("* nrst_b low while nrst and a closing request sits between taps 2 and 5")
-    reason = "complex gate, 6 fF load"
-    lines += [device("rsn0", "nrst_b", "nrst", "rs_a", "vssa", NFET, 0.84, 0.15, reason),
-              device("rsn1", "rs_a", "m2", "rs_m", "vssa", NFET, 0.84, 0.15, reason),
-              device("rsn2", "rs_m", "m5", "vssa", "vssa", NFET, 0.84, 0.15, reason),
-              device("rsn3", "rs_a", "s2", "rs_s", "vssa", NFET, 0.84, 0.15, reason),
-              device("rsn4", "rs_s", "s5", "vssa", "vssa", NFET, 0.84, 0.15, reason),
-              device("rsp0", "nrst_b", "nrst", "vdda", "vdda", PFET_HVT, 0.84, 0.15, reason),
-              device("rsp1", "rs_b", "m2", "vdda", "vdda", PFET_HVT, 0.84, 0.15, reason),
-              device("rsp2", "rs_b", "m5", "vdda", "vdda", PFET_HVT, 0.84, 0.15, reason),
-              device("rsp3", "nrst_b", "s2", "rs_b", "vdda", PFET_HVT, 0.84, 0.15, reason),
-              device("rsp4", "nrst_b", "s5", "rs_b", "vdda", PFET_HVT, 0.84, 0.15, reason)]
+    reason = f"complex gate, {NRST_GATE_LOAD_FF} fF of drawn nrst_b line in 0.2 ns"
+    lines += [device("rsn0", "nrst_b", "nrst", "rs_a", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
+              device("rsn1", "rs_a", "m2", "rs_m", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
+              device("rsn2", "rs_m", "m5", "vssa", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
+              device("rsn3", "rs_a", "s2", "rs_s", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
+              device("rsn4", "rs_s", "s5", "vssa", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
+              device("rsp0", "nrst_b", "nrst", "vdda", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason),
+              device("rsp1", "rs_b", "m2", "vdda", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason),
+              device("rsp2", "rs_b", "m5", "vdda", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason),
+              device("rsp3", "nrst_b", "s2", "rs_b", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason),
+              device("rsp4", "nrst_b", "s5", "rs_b", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason)]
     lines.append("")
     lines.append(".ends sar_drivers")
     return "\n".join(lines) + "\n"

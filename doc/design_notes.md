@@ -175,6 +175,15 @@ contacted at one end and its source at the other. `tm` is now 27 fF, `ts` 49 fF,
 in all, and the row is 0.17, 0.21 and 0.19 LSB at tt, ss and ff. The contact resistance of the end-contacted
 fingers is not extracted (capacitance only) and was not simulated.
 
+**Top reset cut short by the drawn gate lines.** On the extracted array 128.5 LSB converted to 127 at every
+corner. The D3 re-check came out 1.2 LSB high after a +63 LSB residue at D2, but right after a -63 LSB one. The
+drawn array puts 27 to 28 fF on `stm_b`, `sts_b` and `nrst_b` (5 fF was estimated), and the 0.84 um complex
+gate that makes the `nrst_b` pulse then gave only 0.24 ns at tt, so `top` kept part of the main's residue
+and took it into the secondary. The `nrst_b` gate is now 2.5 um, the `stm_b` and `sts_b` gates 2 um, and the
+last delay tap 0.84/0.8, which keeps the sequence inside 3 ns at ss: the reset pulse is 0.76, 1.03 and
+0.60 ns at tt, ss and ff, the smallest gap 272, 475 and 187 ps, and 128.5 LSB converts to 128. The
+drivers_seq and leg_track benches no longer add estimated loads to the array's nets.
+
 ## Simulation
 
 **Codes at ff were simulator error.** With `reltol=1e-3` ngspice let the comparator decide residues of up to
