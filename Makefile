@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists tables convert threshold wake power pd startup residue pytest test clean
 
-all: netlists ctrl-cosim gds
+all: netlists ctrl-cosim extract
 
 include mk/ctrl.mk
 include mk/array.mk

@@ -31,6 +31,8 @@ xcomp vref inn clk cen q vbn pda vdda 0 sar_comp
 cq q 0 10f
 
 * The latch decision moves by a few mV with a 0.1 ns step limit, so the step is kept at 40 ps.
+.options klu
+* KLU gives the same figures as Sparse at tt (doc/runs/residue_settings_ss.md)
 .tran 0.04n {0.5u+2*ramp}
 .save v(sup) v(inn) v(vref) v(q)
 .csparam tmid={0.5u+ramp}

@@ -84,6 +84,9 @@ cdvalid dvalid 0 5f
 
 .control
 set num_threads=1
+* ngspice lowers the time-step factor trtol from 7 to 1 when a deck holds XSPICE devices (here the
+* bridges and the controller only); 7 moves no residue by 0.05 LSB (doc/runs/residue_settings_ss.md)
+set xtrtol=7
 run
 rusage time
 let residue = (v(xdut.xcore.top) - v(xdut.xcore.ref))/lsbv

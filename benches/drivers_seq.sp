@@ -36,6 +36,8 @@ xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b
 
 * the gate and top lines' own loads come from the drawn array
 
+.options klu
+* KLU gives the same figures as Sparse at tt (doc/runs/residue_settings_ss.md)
 .tran 10p 180n
 .save v(stm) v(sts) v(stm_b) v(sts_b) v(nrst_b) v(vdda)
 

@@ -23,43 +23,59 @@ Analog-to-Digital Converters", Sections II and III).
 | Block | File | What it is |
 |---|---|---|
 | sar_bootstrap | `spice/sar_bootstrap.spice` | Bootstrapped thin-oxide NMOS switch, bulk on vbus, vbus parked at vssa outside tracking |
-| sar_array | `spice/sar_array.spice` (from `tools/gen_array.py`) | 256 cap_mim_m3_1 units in sections M1..M7 and S1..S6, the `ref` sample cap, lvt top-side switches |
+| sar_array | `spice/sar_array.spice` (from `tools/gen_array.py`), layout from `tools/draw_array.py` | 256 cap_mim_m3_1 units in sections M1..M7 and S1..S6, the `ref` sample cap, lvt top-side switches, drawn common-centroid with a dummy ring |
 | sar_drivers | `spice/sar_drivers.spice` (from `tools/gen_drivers.py`) | 57 bottom-plate drivers of 5 devices, shared break-before-make, top-switch sequencer |
 | sar_comp | `spice/sar_comp.spice` | NMOS preamp, StrongARM latch, output latch, RC strobe delay gated by `cen` |
 | sar_bias | `spice/sar_bias.spice` | Beta multiplier with a res_high_po resistor, start-up and power-down |
 | sar_ctrl | `rtl/sar_ctrl.sv` | Redundant search, sampling instant, top-switch sequence, power-down synchroniser |
-| gist_sar | `spice/gist_sar.spice` (from `tools/gen_top.py`) | Analog top with estimated wire loads and the controller through d_cosim |
+| gist_sar | `spice/gist_sar.spice` (from `tools/gen_top.py`) | Analog top with estimated wire loads outside the array and the controller through d_cosim |
+
+The array is the one drawn block. `make gds` writes `build/gds/sar_array.gds`; its own sign-off
+(`signoff/sar_array.toml`) extracts it with Magic, and `make extract` writes Magic's netlist and the one that the
+whole converter simulates, with the couplings under 0.1 fF between two bottom plates moved to ground, next to the
+other blocks' schematics. Its floor plan, shielding and the capacitance of every top are in
+`doc/array_coupling.md`. The drawn cell is 44,267 um² (`sar_array.area_um2`).
+
+![sar_array as drawn](doc/sar_array.png)
 
 Pins of `gist_sar`: vdda, vssa, dvdd, dvss, vref, vin, clk, rst_n, pd, dout0..dout7, dvalid. A code is on dout
 while dvalid is high, one cycle after its conversion ends.
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level blocks with estimated wire loads and the
-controller through d_cosim), from the `signoff run signoff/gist_sar.toml` that `.ci/run` made on a clean clone on
-2026-12-24. No figure comes from an extracted layout yet, and the model is not built yet. Rows not met or not
-built are listed in `signoff/pending`. The corner crossings (ss at 85 C, ff at 1.62 V and 85 C, passives
-against transistors) have not been run yet.
+The figures below come from `signoff run -j 4 signoff/gist_sar.toml` and `signoff run -j 4
+signoff/sar_array.toml` on this project's sources, run on 2026-12-25 on an 8-core machine. In every
+whole-converter bench (convert, threshold, wake, power, pd) and in leg_track, drivers_leak and drivers_seq the
+array is the extracted layout: Magic's extraction of the drawn array with its couplings under 0.1 fF between two
+bottom plates moved to ground (`make extract`). The bootstrap, drivers, comparator and bias are their
+schematics with estimated wire loads, and the controller runs through d_cosim. The sign-off's table labels a
+bench "on the schematic" as long as any of its blocks is a schematic, so those rows say so even where the array
+is extracted. The model is not built yet. Rows not met or not built are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| function_tt, code error | within 1 LSB | 0 LSB | tt | convert |
-| code_error | within 1 LSB | 0 LSB at each corner | tt, ss, ff | convert |
-| code_error_mismatch | within 1 LSB, 5 samples | 0 LSB in every sample | tt | convert |
-| offset error (reported) | none | 0 LSB; -2 to +4 LSB over the samples | tt, ss, ff | convert |
-| gain error (reported) | none | 0 % | tt, ss, ff | convert |
-| wake | at most 2 us (stretch 1 us) | 0.56 us, the first code | tt, ss, ff | wake |
-| power | at most 250 uW | 69.1 uW | tt | power |
-| pd_current | at most 2 uA | 0.157 uA | ff | pd |
-| bias_startup | at most 1.5 us | 0.063, 0.071, 0.056 us | tt, ss, ff | startup |
-| missing codes, SNDR, model agreement | | not built yet | | model |
+| Row | Limit | Figure | Corner | Bench | Array |
+|---|---|---|---|---|---|
+| function_tt, code error | within 1 LSB | 0 LSB | tt | convert | extracted |
+| code_error | within 1 LSB | 0 LSB at each corner | tt, ss, ff | convert | extracted |
+| code_error_mismatch | within 1 LSB, 5 samples | 0 LSB in every sample | tt | convert | extracted |
+| offset error (reported) | none | 0 LSB | tt, ss, ff | convert | extracted |
+| gain error (reported) | none | 0 % | tt, ss, ff | convert | extracted |
+| thresholds (the project's own) | within 0.25 LSB | 1.00, 0.91, 1.14 LSB, **not met** | tt, ss, ff | threshold | extracted |
+| wake | at most 2 us (stretch 1 us) | 0.568 us, the first code | tt, ss, ff | wake | extracted |
+| power | at most 250 uW | 79.5 uW | tt | power | extracted |
+| pd_current | at most 2 uA | 0.157 uA | ff | pd | extracted |
+| bias_startup | at most 1.5 us | 0.063, 0.071, 0.056 us | tt, ss, ff | startup | none |
+| threshold_error of the array alone (the project's own) | within 0.25 LSB | 0.169, 0.205, 0.187 LSB | tt, ss, ff | array_threshold | Magic's extraction |
+| sar_array drc, lvs, pex | pass | SIGNOFF PASS, 44,267 um² | | sar_array.toml | drawn |
+| missing codes, SNDR, model agreement | | not built yet | | model | |
 
 All nine inputs (128.5, 25.5, 230.5, 51.5, 204.5, 179.5, 76.5, 153.5 and 102.5 LSB) give their ideal codes at tt,
-ss and ff. The re-checks that the toggle started were 1, 2, 2, 2, 2, 3, 3, 3 and 3 per conversion at each
-corner. Power at tt by block: comparator 44.7 uW, bias 7.3, drivers 5.3 from vdda and 6.7 from vref, array
-reference 3.0 and supply 0.6, bootstrap 1.4. In power-down at ff the bootstrap draws 0.147 uA of the 0.157 uA.
+ss and ff and in the five mismatch samples. The threshold row is open: the charge that `top` carries from one
+array to the other moves the later thresholds, most at D5 after a 64 LSB residue (design notes, Array and Array
+layout). Power at tt by block: comparator 44.7 uW, drivers 8.2 uW from vdda and 13.6 uW from vref, bias 7.3,
+array reference 3.1 and supply 1.2, bootstrap 1.4. In power-down at ff the bootstrap draws 0.147 uA of the
+0.157 uA.
 
-The block benches, held to the architecture's budgets by rows of the project's own:
+The block benches, held to the architecture's budgets by rows of the project's own (same run):
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
@@ -67,43 +83,71 @@ The block benches, held to the architecture's budgets by rows of the project's o
 | comparator strobe after the rising edge (ns) | 20.6 | 24.7 | 19.1 | about 20 |
 | comparator noise, estimate from .noise (uV rms) | 481 | 403 | 552 | 600 |
 | comparator capacitance on top (fF) | 2.09 | 2.12 | 2.10 | 2.8 |
-| comparator trip point, five samples (mV) | -10.2, -5.4, 18.0, -8.4, 1.2 | | | within 30 |
+| comparator trip point, five samples (mV) | -10.3, -5.5, 17.9, -8.5, 1.1 | | | within 30 |
 | bootstrap Ron at 1.2 V (ohm) | 69.3 | 70.1 | 74.8 | |
-| largest thin-oxide stress (V) | 2.05 | 1.92 | 2.18 | 1.98, not met |
-| bottom-plate error at the sampling instant (LSB) | 0.039 | 0.037 | 0.043 | 0.25 |
+| largest thin-oxide stress (V) | 2.10 | 1.97 | 2.23 | 1.98, not met |
+| bottom-plate error at the sampling instant (LSB) | 0.0094 | 0.0100 | 0.0105 | 0.25 |
 | driver leakage in power-down (uA) | 0.0003 | 0.0002 | 0.0028 | 0.5 |
-| top-switch sequence, smallest gap (ps) / time (ns) | 295 / 1.59 | 378 / 2.37 | 198 / 1.15 | 150 / 3 |
+| top-switch sequence, smallest gap (ps) / time (ns) | 272 / 1.85 | 475 / 2.67 | 187 / 1.37 | 150 / 3 |
 
-The converter has 479 MOSFETs (43 array, 13 bias, 15 bootstrap, 44 comparator, 364 drivers) and 260 MIM
-capacitors in the array. The first tt convert run (reltol 1e-3, an earlier comparator and array) simulated
-4.55 us in 371 s of one core, about 81 s per simulated microsecond. At reltol 1e-4, which the latch needs, the tt
-convert run of the sign-off took 617 s, about 136 s per microsecond with all 8 cores busy. The whole
-`.ci/run` took 21 min 45 s on 8 cores, almost all of it the sign-off run.
+The corner crossings (ss at 85 C, ff at 1.62 V and 85 C, and the passives against the transistors) were run once
+outside the sign-off, on the schematic array, and are in `doc/runs/crossings.md`: every block row holds there but
+the bootstrap's stress at ff with resistors and capacitors high (2.24 V); the whole converter gives every code
+right at ss and 85 C, with its thresholds spread by 0.75 LSB, and fails at ff,
+1.62 V and 85 C (code error 3.73 LSB), where the off lvt junction switches leak; both are open in
+`signoff/pending`.
+
+### Sign-off time
+
+The sign-off's CPU (user plus system time of `signoff run -j 4`, every configuration in `signoff/`), measured on
+the same 8-core machine on 2026-12-25, one run after the other:
+
+| Sources | Configurations | CPU | Wall |
+|---|---|---|---|
+| 7e4c697 (whole converter on the schematic array, no threshold bench, no drawn array) | gist_sar | 4,758 s (79.3 min) | 1,214 s |
+| these sources (extracted array, threshold bench, the array's own sign-off) | gist_sar, sar_array | 2,182 s (36.4 min) | 614 s |
+
+That is 46% of the CPU before, with no row dropped. Of the 2,182 s the whole-converter benches take 1,451 s
+(convert 921 s over its eight runs, threshold 307, wake 136, power 59, pd 28), the block benches and the
+controller about 670 s, and the array's own sign-off 65 s. The cut comes from three settings, each checked
+against the residue and threshold benches before it was taken (`doc/runs/residue_settings_ss.md`): KLU and a
+1 ns step limit in the whole-converter decks, `set xtrtol=7` in their control sections (ngspice otherwise lowers
+its truncation-error factor to 1 for the whole circuit because of the bridges), and the bottom-plate couplings
+under 0.1 fF moved to ground; the wake run also stops 4 codes after release. On a 2-core machine three times
+slower, the 36 CPU-minutes would take about 55 minutes of wall time for the sign-off with both cores busy, inside
+CI's 120 minutes.
 
 ## Getting started
 
-The project needs ngspice 45 with its Verilator bridge (`ngspice vlnggen`), Verilator, Icarus Verilog, Python 3
-with pytest, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose
-last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with its Verilator bridge (`ngspice vlnggen`), Verilator, Icarus Verilog, Magic,
+Netgen and KLayout, Python 3 with pytest and gdstk, the sky130A PDK under `$PDK_ROOT`, and the sign-off command
+`signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is on the pending list (`signoff/pending`), which `.ci/run` prints.
 
 ```
-make convert   # builds the controller and runs the whole converter at tt on the nine code-centre inputs
+make convert   # builds the controller and the array and runs the whole converter at tt on the nine code-centre inputs
 make test      # pytest, the controller bench and reset test, and signoff run on each configuration in signoff/
 ```
+
+`make test` is the project's test command and what `.ci/run` runs after building from source. Its sign-off runs
+take about 36 CPU-minutes (Results, Sign-off time).
 
 `make convert` prints one line a conversion (`input 8: 153.50 LSB gives code 153 ...`), the re-checks of every
 conversion and the fitted figures, for the typical run and five mismatch samples.
 
-Other targets: `make tables` (gm/ID, Ron and delay tables into build/tables), `make netlists` (regenerates the
-typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`, `make residue` (the residue on `top` at every strobe at ss, recorded in
-`doc/runs/residue_ss.txt`), and `make wake`, `make power`,
-`make pd` for single whole-converter runs.
+Other targets: `make gds` (the drawn array), `make extract` (its extraction, both netlists in build/extracted), `make array-png` (its picture in `doc/sar_array.png`), `make
+threshold` (every decision's threshold at tt), `make tables` (gm/ID, Ron and delay tables into build/tables),
+`make netlists` (regenerates the typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`,
+`make residue` (the residue on `top` at every strobe at ss, recorded in `doc/runs/residue_ss.txt`), and `make
+wake`, `make power`, `make pd` for single whole-converter runs. Targets that run ngspice directly put the kit's
+`.spiceinit` beside the deck.
 
 ## Verification
 
 | Bench | What it prints |
 |---|---|
 | convert | the nine codes, re-checks per conversion, code_error_lsb, offset_lsb, gain_error_pct |
+| threshold | every decision's threshold error against its node from the residue on `top` at each strobe, with each step's own attenuation, for seven inputs 0.25 LSB from transitions; thr_spread_lsb is the largest departure from the common offset |
 | wake | wake_us from power-down release (bias nodes at their power-down levels) to the first code that stays within 1 LSB |
 | power | power_uw and each block's share, over four conversions of a full-scale 0.45 MHz sine |
 | pd | idd_ua in power-down with the clock running, after code 255 and after code 0, per block |
@@ -111,7 +155,11 @@ typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`, `m
 | comp_decide, comp_noise, comp_offset | decision and strobe time, kickback, noise (an estimate from .noise), input capacitance, trip point |
 | boot_ron, leg_track | switch resistance and device stress, bottom-plate error at the sampling instant |
 | drivers_leak, drivers_seq | driver leakage in power-down, top-switch sequence gaps and time |
+| array_threshold (`signoff/sar_array.toml`) | the array alone on its extracted netlist, driven through 100 ohm legs: worst threshold error of D1 to D12 |
 | ctrl_bench, ctrl_reset | controller failures against the search model, unknown outputs after reset |
 
-Runs recorded outside sign-off are in `doc/runs/`, each with the command that made it. The design review and
-its tests are in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.md`.
+Runs recorded outside sign-off are in `doc/runs/`, each with the command that made it: the corner crossings
+(`crossings.md`), the D12 strobe sweep at ss (`r2_strobe_sweep_ss.md`), power-down in cycle 14 at ss
+(`r7_pd_cycle14_ss.md`), and the faster transient settings checked against the old ones
+(`residue_settings_ss.md`). The design review and its tests are in `doc/design_review.rst`, and the failures met
+while designing in `doc/design_notes.md`.

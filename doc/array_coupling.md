@@ -176,5 +176,8 @@ The planted fault `array_swapped_straps` (`tests/faults/array_swapped_straps.pat
 tracks in name order while the tabs use number order. Built by `make gds` in the sign-off's copy of the
 project, it is caught by lvs.
 
-Mismatch, the whole converter on the extracted array, the corner crossings and the switches' settling with
-the diffusion resistance of the end contacts were not run.
+The array's own row was not run with mismatch, at the corner crossings, or with the diffusion resistance of
+the end contacts. The whole converter simulates this extraction at tt, ss and ff and in its five mismatch
+samples (signoff/gist_sar.toml), with the 1,155 couplings under 0.1 fF between two bottom plates moved to
+ground by `make extract` (tools/lump_couplings.py; the comparison is in doc/runs/residue_settings_ss.md). No
+coupling of a top is moved, so the table above holds for that netlist too.

@@ -150,7 +150,9 @@ residue the joined top sits up to 1.44 V high, 0.18 V under the gates of the off
 then leak tens of nA from it into the sections not yet joined, so the next decisions on that half come out low
 (D2 by 1.9 LSB, D5 by 4.1 LSB at 64.25 LSB). The charge comes back when those sections join, so only the early
 decisions suffer. Standard-Vt junction switches (same width, copies alike) at L = 0.35 um left the larger
-sections unsettled at tt, and at L = 0.15 um brought the ff_low spread to 1.3 LSB only. The case is open.
+sections unsettled at tt, and at L = 0.15 um brought the ff_low spread to 1.3 LSB only; lvt switches at
+L = 0.5 um (a third attempt) brought it to 1.41 LSB with tt and ss unchanged (0.68 and 0.65 LSB). None meets the
+row, so none was taken into the drawn array. The case is open.
 
 ## Array layout
 
@@ -184,6 +186,14 @@ last delay tap 0.84/0.8, which keeps the sequence inside 3 ns at ss: the reset p
 0.60 ns at tt, ss and ff, the smallest gap 272, 475 and 187 ps, and 128.5 LSB converts to 128. The
 drivers_seq and leg_track benches no longer add estimated loads to the array's nets.
 
+**Thresholds on the extracted array.** With the drawn array the threshold bench gives 1.00, 0.91 and 1.14 LSB at
+tt, ss and ff (0.68, 0.65 and 0.78 on the schematic array), worst again at D5 of the 64.25 LSB input (-1.03 LSB
+at tt). The drawn `top` has 5.4 fF to ground of its own, so Ctop is about 9 fF, and the charge that `top` carries
+between the arrays grows with it. With no wiring at all the comparator input (2.1 fF) and the three switches
+would still leave about 3.3 fF, about 0.5 LSB by the carry estimate of the Array section, so the row stays open
+with its figure. Giving each array its own comparator input pair would carry no charge, but the two pairs'
+offsets would then differ by several LSB from one decision to the next, so it was not drawn.
+
 ## Simulation
 
 **Codes at ff were simulator error.** With `reltol=1e-3` ngspice let the comparator decide residues of up to
@@ -191,6 +201,14 @@ drivers_seq and leg_track benches no longer add estimated loads to the array's n
 subcircuits changed, while the residues on `top` stayed within 0.01 LSB. Every bench now runs with
 `reltol=1e-4`, which converts the nine inputs exactly at ff and tt in plain ngspice copies of the convert deck
 and costs about 25% more CPU.
+
+**Time steps held seven times too tight.** ngspice lowers the truncation-error factor `trtol` from 7 to 1 for
+the whole circuit when a deck holds any XSPICE device, and the whole-converter decks hold the bridges and the
+controller, so their analog devices ran at a seventh of the standard tolerance (`.options trtol` is reset too).
+`set xtrtol=7` keeps the standard factor: the convert run at tt takes 19,304 time points instead of 34,623, and
+no residue at ss moves by more than 0.007 LSB (doc/runs/residue_settings_ss.md). `.options bypass=1`, which
+skips devices whose terminals have barely moved, was faster still but moved the first conversion's residues by
+up to 0.33 LSB, and is not used.
 
 **Kick on top at the strobe.** The latch kicks `top` by about 5 mV for 0.2 ns through the few fF behind the top
 switch, while `ref` moves only 0.3 mV. The decision is set by then (0.07 LSB is decided right at ff), so nothing

@@ -103,5 +103,8 @@ The off lvt junction switches leak there. At 1.62 V a joined top with a 64 LSB r
 `ts`) then carry tens of nA into the sections that have not joined. The same tops at ff and 1.98 V have 0.54 V
 of gate margin. Two runs with the junction switches and their copies on standard-Vt pfets (same width) were
 made in scratch copies. At L = 0.35 um the switches no longer settled the larger sections at tt (D13 2 LSB off),
-and at L = 0.15 um the ff_low spread came down to 1.30 LSB only. The case is listed as open (crossing_ff_low in
+and at L = 0.15 um the ff_low spread came down to 1.30 LSB only. A third scratch run kept the lvt switches and
+their copies and made them L = 0.5 um: the ff_low spread came down to 1.41 LSB, with 0.68 LSB at tt and 0.65 LSB at
+ss (the threshold bench on the schematic array, as above); the longer switches were not taken into the design,
+since none of the three meets the 0.25 LSB row at ff_low. The case is listed as open (crossing_ff_low in
 signoff/pending).
