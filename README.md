@@ -115,7 +115,9 @@ against the residue and threshold benches before it was taken (`doc/runs/residue
 its truncation-error factor to 1 for the whole circuit because of the bridges), and the bottom-plate couplings
 under 0.1 fF moved to ground; the wake run also stops 4 codes after release. On a 2-core machine three times
 slower, the 36 CPU-minutes would take about 55 minutes of wall time for the sign-off with both cores busy, inside
-CI's 120 minutes.
+CI's 120 minutes. The whole `.ci/run` on a clean clone of these sources (packages, builds, pytest, the
+controller's benches and both sign-offs, with the sign-off's default of every core) took 446 s of wall time and
+2,691 s of CPU on the same machine.
 
 ## Getting started
 
