@@ -48,15 +48,17 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - moderate
      - Ctop at most Cu/16 (minimum top switches, a small comparator input), and the model carries the charge.
      - ``threshold`` bench at tt, ss and ff: after a 64 LSB residue at D3 the D5 re-check of node 64 sits
-       0.63 LSB low at tt, as 4.7 fF of Ctop predicts (``thresholds`` row, pending, three attempts in
-       ``doc/design_notes.md``). The model's Ctop sweep and a transistor run at ff at 63.75 and 192.25 LSB are
+       0.63 LSB low at tt on the schematic array, as 4.7 fF of Ctop predicts, and 1.03 LSB low on the extracted
+       array, whose drawn ``top`` brings Ctop to about 9 fF (``thresholds`` row 1.00, 0.91 and 1.14 LSB at tt,
+       ss and ff, pending, three attempts in ``doc/design_notes.md``). The model's Ctop sweep and a transistor run at ff at 63.75 and 192.25 LSB are
        not built yet (pending).
    * - R6
      - The sign-off runs would not fit the CI time with about 1300 devices.
      - moderate
      - At most 700 devices, convert starts from a settled bias and simulates under 5 us.
-     - The first tt convert run records its device count and CPU time per simulated microsecond (README,
-       results), and the time of a whole ``signoff run``.
+     - The README's sign-off time (Results) records the device count, the CPU time per simulated microsecond
+       of the tt convert run, the CPU and wall time of both ``signoff run`` configurations against 7e4c697,
+       and the wall time of the whole ``.ci/run`` on a clean clone.
    * - R7
      - Power-down reached the analog blocks two cycles before the controller, so a conversion cut short was
        still flagged valid.

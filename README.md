@@ -107,7 +107,10 @@ the same 8-core machine on 2026-12-25, one run after the other:
 | 7e4c697 (whole converter on the schematic array, no threshold bench, no drawn array) | gist_sar | 4,758 s (79.3 min) | 1,214 s |
 | these sources (extracted array, threshold bench, the array's own sign-off) | gist_sar, sar_array | 2,182 s (36.4 min) | 614 s |
 
-That is 46% of the CPU before, with no row dropped. Of the 2,182 s the whole-converter benches take 1,451 s
+That is 46% of the CPU before, with no row dropped. The whole converter simulates 504 MOSFETs (68 in the
+extracted array, whose switches are drawn as fingers of at most 4 um, 13 bias, 15 bootstrap, 44 comparator,
+364 drivers) and the array's 324 MIM units (64 of them dummies); the tt convert run of this sign-off simulated
+4.55 us in 119 s, about 26 s per simulated microsecond, with four runs at a time. Of the 2,182 s the whole-converter benches take 1,451 s
 (convert 921 s over its eight runs, threshold 307, wake 136, power 59, pd 28), the block benches and the
 controller about 670 s, and the array's own sign-off 65 s. The cut comes from three settings, each checked
 against the residue and threshold benches before it was taken (`doc/runs/residue_settings_ss.md`): KLU and a
