@@ -10,6 +10,8 @@ all: netlists ctrl-cosim extract
 
 include mk/ctrl.mk
 include mk/array.mk
+include mk/model.mk
+include mk/flow.mk
 
 # generated netlists, committed beside their generators
 netlists: spice/sar_array.spice spice/sar_drivers.spice spice/gist_sar.spice

@@ -15,32 +15,37 @@ rref refsrc vref 10
 * logic inputs through 50 ohm, bias out of power-down at 50 ns
 vclk clksrc 0 pulse(0 {dvdd} 25n 0.5n 0.5n 15.125n 31.25n)
 rclk clksrc clk 50
-rcen dsup cen 50
+vcen censrc 0 pwl(0 0 370n 0 370.5n {dvdd})
+rcen censrc cen 50
 vpda pdasrc 0 pulse({dvdd} 0 50n 0.5n 0.5n 10u 20u)
 rpda pdasrc pda 50
+* rst holds the output offset storage until 360 ns, with both inputs at vref and the latch idle (cen
+* low) as in tracking
+vrst rstsrc 0 pwl(0 {dvdd} 360n {dvdd} 360.5n 0)
+rrst rstsrc rst 50
 
 * top driven through the array switch, 3 ns after each rising edge
 * cycles start at 400, 431.25, 462.5 and 493.75 ns, and each small input follows a large one of the other sign
-vtop topsrc 0 pwl(0 {vref+big} 434.25n {vref+big} 434.75n {vref-lsb4} 465.5n {vref-lsb4} 466n {vref-big}
+vtop topsrc 0 pwl(0 {vref} 370n {vref} 371n {vref+big} 434.25n {vref+big} 434.75n {vref-lsb4} 465.5n {vref-lsb4} 466n {vref-big}
 + 496.75n {vref-big} 497.25n {vref+lsb4})
 rtop topsrc top 2k
 ctop top 0 0.5p
 
 xbias pda vbn vdda 0 sar_bias
-xcomp vref top clk cen q vbn pda vdda 0 sar_comp
+xcomp vref top clk cen rst q vbn pda vdda 0 sar_comp
 cq q 0 10f
 
 * kickback copy, its inn floating on 106 fF (two units at D1)
 * The reset leaves ktop 12 mV below vref for the strobe at 400 ns and 12 mV above for the one at 462.5 ns, so each
 * decision is clear after the reset's own charge injection. Nothing touches ktop until the strobe after each.
-vklev klevsrc 0 pwl(0 {vref-kdiff} 460n {vref-kdiff} 461n {vref+kdiff})
+vklev klevsrc 0 pwl(0 {vref} 370n {vref} 371n {vref-kdiff} 460n {vref-kdiff} 461n {vref+kdiff})
 rklev klevsrc klev 10
 vkrst krstsrc 0 pwl(0 0 403n 0 403.5n {dvdd} 465n {dvdd} 465.5n 0 468.5n 0 469n {dvdd})
 rkrst krstsrc krst 50
 xkrst ktop krst klev vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 ckick ktop 0 106f
 xbiask pda vbnk vdda 0 sar_bias
-xkick vref ktop clk cen qk vbnk pda vdda 0 sar_comp
+xkick vref ktop clk cen rst qk vbnk pda vdda 0 sar_comp
 cqk qk 0 10f
 
 .tran 20p 530n

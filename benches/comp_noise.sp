@@ -19,9 +19,11 @@ vlow low 0 0
 rclk low clk 50
 rcen low cen 50
 rpda low pda 50
+* rst low as in a decision, so the offset storage capacitors load the preamp through the latch gates only
+rrst low rst 50
 
 xbias pda vbn vdda_bias 0 sar_bias
-xcomp vref inn clk cen q vbn pda vdda_comp 0 sar_comp
+xcomp vref inn clk cen rst q vbn pda vdda_comp 0 sar_comp
 cq q 0 10f
 
 .control

@@ -15,19 +15,24 @@ rref refsrc vref 10
 * logic inputs through 50 ohm, bias out of power-down at 50 ns
 vclk clksrc 0 pulse(0 {dvdd} 25n 0.5n 0.5n 15.125n 31.25n)
 rclk clksrc clk 50
-rcen dsup cen 50
+vcen censrc 0 pwl(0 0 0.46u 0 0.4605u {dvdd})
+rcen censrc cen 50
 vpda pdasrc 0 pulse({dvdd} 0 50n 0.5n 0.5n 100u 200u)
 rpda pdasrc pda 50
+* rst holds the output offset storage until 0.45 us, with inn at vref and the latch idle (cen low)
+* as in tracking
+vrst rstsrc 0 pwl(0 {dvdd} 0.45u {dvdd} 0.4505u 0)
+rrst rstsrc rst 50
 
 * inn through the array's source impedance, ramped down and back up by span/2 about vref
 * (0.6 mV a cycle), so the trip points are found to within one cycle's step. A trip point beyond
 * the 40 mV span, outside the row's 30 mV, leaves the measure unset and the run void.
-vtop topsrc 0 pwl(0 {vref+span/2} 0.5u {vref+span/2} {0.5u+ramp} {vref-span/2} {0.5u+2*ramp} {vref+span/2})
+vtop topsrc 0 pwl(0 {vref} 0.45u {vref} 0.5u {vref+span/2} {0.5u+ramp} {vref-span/2} {0.5u+2*ramp} {vref+span/2})
 rtop topsrc inn 2k
 ctop inn 0 0.5p
 
 xbias pda vbn vdda 0 sar_bias
-xcomp vref inn clk cen q vbn pda vdda 0 sar_comp
+xcomp vref inn clk cen rst q vbn pda vdda 0 sar_comp
 cq q 0 10f
 
 * The latch decision moves by a few mV with a 0.1 ns step limit, so the step is kept at 40 ps.

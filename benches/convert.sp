@@ -39,7 +39,8 @@ rin insrc vin 100
 * clock, first rising edge at one period; reset released before it
 vclk clksrc 0 pulse(0 {dvdd} {period-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clksrc clk 50
-vrst rstsrc 0 pwl(0 0 10n 0 10.5n {dvdd})
+* rst_n falls at 1 ns, so the controller's asynchronous reset sets its outputs before the first clock edge
+vrst rstsrc 0 pwl(0 {dvdd} 1n {dvdd} 1.5n 0 10n 0 10.5n {dvdd})
 rrst rstsrc rst_n 50
 vpd pdsrc 0 0
 rpd pdsrc pd 50

@@ -42,7 +42,7 @@ actrlout [d_lvl0 d_lvl1 d_lvl2 d_lvl3 d_lvl4 d_lvl5 d_lvl6 d_lvl7 d_lvl8 d_lvl9 
 + jm3 jm4 jm5 jm6 jm7 js2 js3 js4 js5 js6 stm sts
 + nrst cen pda dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7] out_bridge
 .model in_bridge adc_bridge(in_low={0.45*dvdd} in_high={0.55*dvdd} rise_delay=1e-12 fall_delay=1e-12)
-.model controller d_cosim(simulation="$ROOT/build/ctrl/sar_ctrl_cosim.so" delay=2.5e-9)
+.model controller d_cosim(simulation="$ROOT/build/ctrl/sar_ctrl_cosim.so" delay=3.9e-9)
 .model out_bridge dac_bridge(out_low=0 out_high={dvdd} t_rise=0.2e-9 t_fall=0.2e-9)
 
 * pins that are read, loaded like the macro's output pins

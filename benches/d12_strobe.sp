@@ -56,7 +56,8 @@ vcut clkcut 0 pwl(0 0
 + {14*conv+trise+h14-0.25n} 0 {14*conv+trise+h14+0.25n} {-dvdd} {14*conv+trise+period/2-0.25n} {-dvdd} {14*conv+trise+period/2+0.25n} 0
 + {15*conv+trise+h15-0.25n} 0 {15*conv+trise+h15+0.25n} {-dvdd} {15*conv+trise+period/2-0.25n} {-dvdd} {15*conv+trise+period/2+0.25n} 0)
 rclk clksrc clk 50
-vrst rstsrc 0 pwl(0 0 10n 0 10.5n {dvdd})
+* rst_n falls at 1 ns, so the controller's asynchronous reset sets its outputs before the first clock edge
+vrst rstsrc 0 pwl(0 {dvdd} 1n {dvdd} 1.5n 0 10n 0 10.5n {dvdd})
 rrst rstsrc rst_n 50
 vpd pdsrc 0 0
 rpd pdsrc pd 50

@@ -35,7 +35,8 @@ rin insrc vin 100
 * clock, first rising edge at one period; reset released before it
 vclk clksrc 0 pulse(0 {dvdd} {period-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clksrc clk 50
-vrst rstsrc 0 pwl(0 0 10n 0 10.5n {dvdd})
+* rst_n falls at 1 ns, so the controller's asynchronous reset sets its outputs before the first clock edge
+vrst rstsrc 0 pwl(0 {dvdd} 1n {dvdd} 1.5n 0 10n 0 10.5n {dvdd})
 rrst rstsrc rst_n 50
 vpd pdsrc 0 pwl(0 0 {tpd} 0 {tpd+0.5n} {dvdd} {tpdfall} {dvdd} {tpdfall+0.5n} 0)
 rpd pdsrc pd 50
@@ -76,7 +77,7 @@ meas tran pda_fall when v(xdut.xcore.pda)=$&half fall=1
 let t15 = 15*period
 meas tran strobe_after when v(xdut.xcore.xcomp.lclk)=$&half rise=1 td=$&t15
 
-* Registered outputs read 10 ns into each cycle, after the bridges' 2.5 ns. A dvalid between pd rising and
+* Registered outputs read 10 ns into each cycle, after the bridges' 3.9 ns. A dvalid between pd rising and
 * two cycles after its fall belongs to the interrupted conversion, and a cen under pda is a decision made
 * with the comparator cut.
 let window_end = tpdfall + 2*period

@@ -18,10 +18,12 @@ rpda pdasrc pda 50
 vlow low 0 0
 rclk low clk 50
 rcen low cen 50
+vhigh high 0 {dvdd}
+rrst high rst 50
 
-* clk and cen low, so the comparator draws only its preamp tail
+* clk and cen low, so the comparator draws only its preamp tail; rst high as in tracking
 xbias pda vbn vdda_bias 0 sar_bias
-xcomp vref vref clk cen q vbn pda vdda_comp 0 sar_comp
+xcomp vref vref clk cen rst q vbn pda vdda_comp 0 sar_comp
 cq q 0 10f
 
 * Gear integration: trapezoidal steps make the supply current ring by 10% from step to step

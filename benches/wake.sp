@@ -30,7 +30,8 @@ rin insrc vin 100
 * clock, reset and power-down
 vclk clksrc 0 pulse(0 {dvdd} {period-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clksrc clk 50
-vrst rstsrc 0 pwl(0 0 10n 0 10.5n {dvdd})
+* rst_n falls at 1 ns, so the controller's asynchronous reset sets its outputs before the first clock edge
+vrst rstsrc 0 pwl(0 {dvdd} 1n {dvdd} 1.5n 0 10n 0 10.5n {dvdd})
 rrst rstsrc rst_n 50
 vpd pdsrc 0 pwl(0 {dvdd} {trel} {dvdd} {trel+0.5n} 0)
 rpd pdsrc pd 50
@@ -52,7 +53,7 @@ cdvalid dvalid 0 5f
 * KLU and a 1 ns step limit move no residue by 0.05 LSB (doc/runs/residue_settings_ss.md)
 * Four codes after release, so wake_post still sees three settled codes after one bad first code.
 .tran 1n 2.3u
-.save v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(pd)
+.save v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(pd) v(xdut.xcore.vbn)
 
 .control
 set num_threads=1
@@ -64,6 +65,7 @@ rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
-wrdata wake.dat dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pd
+let vbn = v(xdut.xcore.vbn)
+wrdata wake.dat dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pd vbn
 .endc
 .end

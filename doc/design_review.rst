@@ -27,7 +27,8 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - The array's half of a step did not close at ss, so input 153.5 LSB came out one code high.
      - serious
      - The latch strobes about 65% into the cycle from a gate-delayed clock, the step is budgeted per half at
-       ss, and the bridges carry the controller's clock-to-output delay (2.5 ns).
+       ss, and the bridges carry the controller's clock-to-output delay (2.5 ns in the plan, 3.9 ns from the
+       routed controller at ss since the flow was built, ``doc/runs/flow.md``).
      - ``make residue`` (convert at ss at 153.5 and 179.5 LSB printing the residue on ``top`` at every strobe,
        recorded in ``doc/runs/residue_ss.txt``, codes 153 and 179); ``comp_decide`` at every corner; the D12
        strobe sweep at ss (``benches/d12_strobe.sp``, ``doc/runs/r2_strobe_sweep_ss.md``): every strobe from
@@ -47,11 +48,15 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - Charge carried by ``top`` between the arrays shifts the next decision more than first stated.
      - moderate
      - Ctop at most Cu/16 (minimum top switches, a small comparator input), and the model carries the charge.
+       The drawn ``top`` brings Ctop to about 9.5 fF (0.18 Cu), so the thresholds row stays open; the
+       redundant search still leaves no missing code.
      - ``threshold`` bench at tt, ss and ff: after a 64 LSB residue at D3 the D5 re-check of node 64 sits
-       0.63 LSB low at tt on the schematic array, as 4.7 fF of Ctop predicts, and 1.03 LSB low on the extracted
-       array, whose drawn ``top`` brings Ctop to about 9 fF (``thresholds`` row 1.00, 0.91 and 1.14 LSB at tt,
-       ss and ff, pending, three attempts in ``doc/design_notes.md``). The model's Ctop sweep and a transistor run at ff at 63.75 and 192.25 LSB are
-       not built yet (pending).
+       0.63 LSB low at tt on the schematic array and 1.03 LSB low on the extracted array (``thresholds`` row
+       0.99 to 1.14 LSB, pending, three attempts in ``doc/design_notes.md``). ``make r5``
+       (``doc/runs/r5_ctop_ff.txt``, summary in ``doc/runs/r5_ctop_ff.md``): the model's Ctop sweep at ff
+       (Cu/16, Cu/8, Cu/3 and as drawn) with D2 0.5 LSB off, which moves the D5 re-check by 0.35, 0.68, 1.73
+       and 1.10 LSB and transition 64 by 0.35 to 0.56 LSB, and the whole converter at ff at 63.75 and
+       192.25 LSB (codes 63 and 192, every residue under 1 LSB within 0.05 LSB of the model's).
    * - R6
      - The sign-off runs would not fit the CI time with about 1300 devices.
      - moderate
@@ -86,8 +91,8 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - serious
      - The drawn array keeps every top away from other sections' plate straps, with grounded met2 and met3
        between a top and any track under or beside it. The extracted array has no capacitance from any top
-       to a bottom plate of another section. The model must still take every such capacitance from the
-       extraction (not built yet).
+       to a bottom plate of another section. The model takes every capacitance of every top net from an AC run
+       of the extracted array, so any such coupling would be in its thresholds.
      - ``tools/array_coupling.py`` on ``build/extracted/sar_array.spice`` (``doc/array_coupling.md``, every
        shift 0 LSB); the ``threshold_error`` row of ``signoff/sar_array.toml`` on the extracted array; the
        whole converter's ``code_error`` rows, which simulate the extracted array.
@@ -96,8 +101,9 @@ and the test or run that shows it. A run named here that is not built yet is on 
        assume, and the code is wrong by tens of LSB.
      - serious
      - q is captured in one flip-flop that selects one of two next states computed the cycle before.
-     - Controller bench (random q streams against the search model); the flow's q arrival constraint is
-       pending with the flow.
+     - Controller bench (random q streams against the search model); the ``flow`` bench, which times q at its
+       latest arrival at ss (strobe plus decision, 25.9 ns after the rising edge) through the routed
+       controller (``flow_setup`` row).
    * - C3
      - A bias that never starts passes start-up (final value is leakage), wake (every code equal) and convert
        (settled bias).
@@ -109,8 +115,10 @@ and the test or run that shows it. A run named here that is not built yet is on 
      - Comparator offset divided by the charge-sharing factor shifts the early thresholds more than the late
        ones (0.6 LSB at D3 for 30 mV and 20 fF), which a constant offset in the model misses.
      - moderate
-     - The comparator's input pair is cascoded and longer, which brought its trip point to within 18 mV over
-       five mismatch samples at an unchanged 2.1 fF on ``top``. The model must still apply Vos/a with each
-       step's top capacitance (not built yet).
-     - ``comp_offset`` row (trip point within 30 mV, five samples at tt) and ``code_error_mismatch``; the
-       model's part is pending with the model.
+     - The model applies the trip point at the comparator, so each step sees it divided by its own factor (0.64
+       at D1 to 0.96 at D13 at tt). With the comparator's first trip point spread (11.5 mV sigma) it found no
+       missing code in only 77% of the samples at tt, so the preamp now has output offset storage, which
+       took the spread to about 2 mV at an unchanged 2.1 fF on ``top`` (design notes, Comparator).
+     - ``model`` bench at tt, ss and ff (``missing_codes`` row, trip points over five seeds printed);
+       ``tests/test_model.py`` (the residue scaled by a known factor); the planted fault
+       ``comp_offset_storage_shorted`` must fail ``missing_codes``; ``comp_offset`` row (five samples at tt).

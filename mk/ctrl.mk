@@ -20,6 +20,7 @@ $(CTRL_COSIM): $(CTRL_RTL) rtl/sar_ctrl_cosim.sv
 
 $(CTRL_BUILD)/bench/Vsar_ctrl_tb: tb/sar_ctrl_tb.sv $(CTRL_RTL)
 	rm -rf $(CTRL_BUILD)/bench
+	mkdir -p $(CTRL_BUILD)
 	verilator --binary --timing --top-module sar_ctrl_tb -Mdir $(CTRL_BUILD)/bench \
 		tb/sar_ctrl_tb.sv $(CTRL_RTL) > $(CTRL_BUILD)/bench.log 2>&1 || (cat $(CTRL_BUILD)/bench.log; exit 1)
 

@@ -1,6 +1,6 @@
 * sar_comp: cascoded preamp, StrongARM latch and output latch with a delayed, gated strobe
 
-.subckt sar_comp inp inn clk cen q vbn pda vdda vssa
+.subckt sar_comp inp inn clk cen rst q vbn pda vdda vssa
 
 * preamp
 * The cascode gates sit on vdda because no second bias line reaches the block. That leaves 0.21 V across the
@@ -15,10 +15,21 @@ xrl2 vdda pop vssa sky130_fd_pr__res_high_po_0p35 l=61 $ matched to xrl1
 xcl1 pon vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the latch gates a 1.5 ns pole that bounds the noise
 xcl2 pop vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcl1
 
+* output offset storage
+* While rst is high both inputs sit at vref, and the latch gates are held on pon, so xcc1 stores the
+* preamp's output offset. The latch then sees only the change since the sampling instant, and the pair's
+* offset drops out. Both switches tie their gate to the same node, so their charge is common mode.
+xcc1 lgp pop sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF against about 5 fF of latch gate, 0.8 of the swing, and a 4 ns settling while rst is high
+xcc2 lgn pon sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcc1
+xmaz1 lgp azb pon vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 0.3 ns on xcc1 at 1.2 V
+xmaz2 lgn azb pon vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xmaz1
+xmazp azb rst vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmazn azb rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
 * StrongARM latch
 xmlt ltail lclk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast discharge of da, db
-xmli1 da pop ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.4 for matching, offset divided by the preamp gain
-xmli2 db pon ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmli1
+xmli1 da lgp ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.4 for matching, offset divided by the preamp gain
+xmli2 db lgn ltail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmli1
 xmln1 la lb da vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, L = 0.25 for matching
 xmln2 lb la db vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, L = 0.25 for matching
 xmlp1 la lb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, L = 0.25 for matching

@@ -47,8 +47,8 @@ def core():
     lines += [
         "* Each input bridge switches in 1 ps, so the controller sees the pin's own edge.",
         ".model in_bridge adc_bridge(in_low={0.45*dvdd} in_high={0.55*dvdd} rise_delay=1e-12 fall_delay=1e-12)",
-        "* The output delay stands for the controller's clock-to-output at ss until the routed netlist gives its own.",
-        '.model controller d_cosim(simulation="$ROOT/build/ctrl/sar_ctrl_cosim.so" delay=2.5e-9)',
+        "* The output delay is the routed controller's largest clock-to-output at ss from its clk pin (doc/runs/flow.md).",
+        '.model controller d_cosim(simulation="$ROOT/build/ctrl/sar_ctrl_cosim.so" delay=3.9e-9)',
         ".model out_bridge dac_bridge(out_low=0 out_high={dvdd} t_rise=0.2e-9 t_fall=0.2e-9)",
         "",
         "* analog blocks",
@@ -57,7 +57,7 @@ def core():
                   + ["vbus", "vref_drv", "vdda_drv", "vssa", "sar_drivers"])
     lines += wrap("xarr ", plates + ["top", "ref", "vref_arr", "rst_b"] + [f"{n}_b" for n in JM + JS]
                   + ["stm_b", "sts_b", "nrst_b", "vdda_arr", "vssa", "sar_array"])
-    lines += ["xcomp ref top clk cen q vbn pda vdda_comp vssa sar_comp",
+    lines += ["xcomp ref top clk cen rst q vbn pda vdda_comp vssa sar_comp",
               "xbias pda vbn vdda_bias vssa sar_bias",
               "",
               "* estimated wire loads; the array's plate, top and gate nets come from its extraction",

@@ -1,0 +1,153 @@
+"""The model's parameters at one corner, from block simulations through the sign-off's header and netlist."""
+import os
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+import blocks
+import converter
+import array_netlist
+
+UNIT_SEEDS = (11, 12, 13)
+OFFSET_SEEDS = (21, 22, 23, 24, 25)
+TOP_LEVEL = os.path.join(blocks.ROOT, "spice", "gist_sar.spice")
+
+# the array's own threshold path (model/decks/array_steps.sp): decision, cycle, node, and the q it takes
+STEP_PATH = ((1, 3, 0.5, 0), (2, 4, 0.25, 1), (3, 5, 0.5, 0), (4, 6, 0.375, 1),
+             (6, 8, 0.4375, 1), (8, 10, 0.46875, 1), (10, 12, 0.484375, 1), (12, 14, 0.4921875, 1))
+STEP_INPUTS = (0.595, 0.52)
+# decisions off that path take the error of the nearest one of the same kind
+BORROWED = {5: 3, 7: 3, 9: 3, 11: 3, 13: 12}
+
+
+class ParameterError(Exception):
+    pass
+
+
+@dataclass
+class Parameters:
+    array: object
+    unit_cap: float
+    unit_sigma: float
+    offsets: np.ndarray
+    noise: float
+    cin: float
+    wire: dict
+    shift_lsb: dict
+    step_table: list = field(default_factory=list)
+    vref: float = 1.2
+    temp_c: float = 27.0
+
+    def settings(self, offset=None, noise=True, kt_c=True, shift=True):
+        return converter.Settings(vref=self.vref, temp_c=self.temp_c,
+                                  offset=self.offsets.mean() if offset is None else offset,
+                                  noise=self.noise if noise else 0.0, kt_c=kt_c,
+                                  shift_lsb=dict(self.shift_lsb) if shift else {})
+
+    def report(self):
+        lines = [f"unit capacitor {self.unit_cap * 1e15:.3f} fF, mismatch sigma {self.unit_sigma * 100:.4f} % "
+                 f"({len(UNIT_SEEDS)} seeds of {blocks.UNIT_DECK_COUNT} units)",
+                 "comparator trip point over seeds (mV): " + " ".join(f"{v * 1e3:.2f}" for v in self.offsets)
+                 + f", mean {self.offsets.mean() * 1e3:.2f}, sigma {self.offsets.std(ddof=1) * 1e3:.2f}"
+                 if len(self.offsets) > 1 else f"comparator trip point {self.offsets[0] * 1e3:.3f} mV (no mismatch)",
+                 f"comparator noise {self.noise * 1e6:.0f} uV rms (an estimate from .noise), "
+                 f"input capacitance {self.cin * 1e15:.2f} fF",
+                 "wire loads from the analog top: " + (", ".join(f"{net} {cap * 1e15:.1f} fF"
+                                                                 for net, cap in self.wire.items()) or "none")]
+        index = self.array.index
+        ctop = self.array.total[index["top"]]
+        lines.append(f"Ctop {ctop * 1e15:.2f} fF with the comparator ({ctop / self.unit_cap:.3f} Cu), "
+                     f"ref {self.array.total[index['ref']] * 1e15:.1f} fF")
+        for net in self.array.tops:
+            i = index[net]
+            lines.append(f"  {net:4s} total {self.array.total[i] * 1e15:9.2f} fF, to its plates "
+                         f"{self.array.to_plate[i].sum() * 1e15:9.2f} fF ({int(self.array.units[i].sum())} units), "
+                         f"to other tops {self.array.coupling[i].sum() * 1e15:6.3f} fF")
+        lines.append("systematic threshold error of each decision (LSB), the array with its switches and "
+                     "comparator less the charge model on the same path:")
+        for decision, simulated, modelled in self.step_table:
+            lines.append(f"  D{decision:<2d} simulated {simulated:+.3f}, charge model {modelled:+.3f}, "
+                         f"taken {simulated - modelled:+.3f}")
+        borrowed = ", ".join(f"D{k} from D{v}" for k, v in BORROWED.items())
+        lines.append(f"  off the path: {borrowed}")
+        return lines
+
+
+def wire_loads(path=TOP_LEVEL, nets=("top", "ref")):
+    """Estimated wire capacitance from top and ref to ground in the analog top, F."""
+    loads = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split("$", 1)[0].split()
+            if len(words) >= 4 and words[0].lower().startswith("c") and words[1] in nets:
+                match = re.match(r"^([0-9.eE+-]+)f$", words[3])
+                if not match:
+                    raise ParameterError(f"{path}: capacitance not in fF: {line.strip()}")
+                loads[words[1]] = loads.get(words[1], 0.0) + float(match.group(1)) * 1e-15
+    return loads
+
+
+def array_from(parsed, total, coupling, to_plate, unit_cap):
+    plates = parsed.plates
+    if len(plates) != converter.GROUPS:
+        raise ParameterError(f"{len(plates)} plates in the netlist, the search drives {converter.GROUPS}")
+    units = np.zeros((len(parsed.tops), len(plates)))
+    for (top, plate), count in parsed.units.items():
+        if top in parsed.tops and plate in plates:
+            units[parsed.tops.index(top), plates.index(plate)] = count
+    gates = [*converter.MAIN_GATES.values(), *converter.SECONDARY_GATES.values(), "stm_b", "sts_b", "nrst_b"]
+    switches = {gate: parsed.joined_by(gate) for gate in gates}
+    return converter.Array(parsed.tops, total, coupling, to_plate, units, switches, unit_cap)
+
+
+def step_errors(residues, inputs, vref):
+    """Threshold error (LSB) of each decision of the path from its residues at two inputs."""
+    lsb = vref / 256
+    errors = {}
+    for decision, cycle, node, _ in STEP_PATH:
+        first, second = residues[cycle]
+        gain = (first - second) / (inputs[1] - inputs[0])
+        if gain <= 0:
+            raise ParameterError(f"D{decision}: residue does not fall as the input rises")
+        errors[decision] = (first / gain - (node * vref - inputs[0])) / lsb
+    return errors
+
+
+def modelled_steps(array, vref, temp_c):
+    """Residues of the charge model on the array's own threshold path, as {cycle: (r1, r2)}."""
+    forced = {decision: q for decision, _, _, q in STEP_PATH}
+    settings = converter.Settings(vref=vref, temp_c=temp_c)
+    residues = {}
+    for vin in STEP_INPUTS:
+        engine = converter.Engine(array, np.array([vin]), settings)
+        converter.redundant(engine, forced={k: forced.get(k, 1) for k in range(1, 14)})
+        for decision, cycle, _, _ in STEP_PATH:
+            residues.setdefault(cycle, []).append(float(engine.residues[decision][0]))
+    return {cycle: tuple(values) for cycle, values in residues.items()}
+
+
+def measure(corner, mismatch=True):
+    """Every parameter at one corner; mismatch=False takes the comparator's nominal trip point."""
+    parsed = array_netlist.read(corner.netlist)
+    units = blocks.unit_capacitors(corner, UNIT_SEEDS, parsed.unit_size)
+    unit_cap, unit_sigma = units.mean(), units.std(ddof=1) / units.mean()
+    total, coupling, to_plate = blocks.array_capacitances(corner, parsed)
+    array = array_from(parsed, total, coupling, to_plate, unit_cap)
+
+    noise, cin = blocks.comparator_noise(corner)
+    wire = wire_loads()
+    array = array.loaded("top", cin + wire.get("top", 0.0)).loaded("ref", cin + wire.get("ref", 0.0))
+
+    if mismatch:
+        offsets = blocks.comparator_offsets(corner, OFFSET_SEEDS)
+    else:
+        offsets = blocks.comparator_offsets(corner, OFFSET_SEEDS[:1], mismatch=False)
+
+    simulated = step_errors(blocks.array_steps(corner), STEP_INPUTS, corner.vref)
+    modelled = step_errors(modelled_steps(array, corner.vref, corner.temp_c), STEP_INPUTS, corner.vref)
+    shift = {decision: simulated[decision] - modelled[decision] for decision in simulated}
+    shift.update({decision: shift[source] for decision, source in BORROWED.items()})
+    table = [(decision, simulated[decision], modelled[decision]) for decision in sorted(simulated)]
+    return Parameters(array, unit_cap, unit_sigma, offsets, noise, cin, wire, shift, table,
+                      corner.vref, corner.temp_c)

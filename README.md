@@ -43,47 +43,57 @@ while dvalid is high, one cycle after its conversion ends.
 
 ## Results
 
-The figures below come from `signoff run -j 4 signoff/gist_sar.toml` and `signoff run -j 4
+The datasheet (`doc/datasheet.md`) gives every figure of the specification with its limit, its value at each
+corner, its source and its run, with plots of the model's DNL, INL and spectrum, the wake-up, power by block and
+the drawn array. The figures below come from `signoff run -j 4 signoff/gist_sar.toml` and `signoff run -j 4
 signoff/sar_array.toml` on this project's sources, run on 2026-12-25 on an 8-core machine. In every
-whole-converter bench (convert, threshold, wake, power, pd) and in leg_track, drivers_leak and drivers_seq the
-array is the extracted layout: Magic's extraction of the drawn array with its couplings under 0.1 fF between two
-bottom plates moved to ground (`make extract`). The bootstrap, drivers, comparator and bias are their
-schematics with estimated wire loads, and the controller runs through d_cosim. The sign-off's table labels a
+whole-converter bench (convert, threshold, wake, power, pd, agree), in the model's block runs and in leg_track,
+drivers_leak and drivers_seq the array is the extracted layout: Magic's extraction of the drawn array with its
+couplings under 0.1 fF between two bottom plates moved to ground (`make extract`). The bootstrap, drivers,
+comparator and bias are their schematics with estimated wire loads, and the controller runs through d_cosim
+with its outputs 3.9 ns after the clock, the routed controller's figure at ss. The sign-off's table labels a
 bench "on the schematic" as long as any of its blocks is a schematic, so those rows say so even where the array
-is extracted. The model is not built yet. Rows not met or not built are listed in `signoff/pending`.
+is extracted. Rows not met are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Bench | Array |
+| Row | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| function_tt, code error | within 1 LSB | 0 LSB | tt | convert | extracted |
-| code_error | within 1 LSB | 0 LSB at each corner | tt, ss, ff | convert | extracted |
-| code_error_mismatch | within 1 LSB, 5 samples | 0 LSB in every sample | tt | convert | extracted |
-| offset error (reported) | none | 0 LSB | tt, ss, ff | convert | extracted |
-| gain error (reported) | none | 0 % | tt, ss, ff | convert | extracted |
-| thresholds (the project's own) | within 0.25 LSB | 1.00, 0.91, 1.14 LSB, **not met** | tt, ss, ff | threshold | extracted |
-| wake | at most 2 us (stretch 1 us) | 0.568 us, the first code | tt, ss, ff | wake | extracted |
-| power | at most 250 uW | 79.5 uW | tt | power | extracted |
-| pd_current | at most 2 uA | 0.157 uA | ff | pd | extracted |
-| bias_startup | at most 1.5 us | 0.063, 0.071, 0.056 us | tt, ss, ff | startup | none |
+| function_tt, code error | within 1 LSB | 0 LSB | tt | convert | transistors, extracted array |
+| code_error | within 1 LSB | 0, 0, 0.89 LSB | tt, ss, ff | convert | transistors, extracted array |
+| code_error_mismatch | within 1 LSB, 5 samples | 0, 0.81, 0.89, 0, 0 LSB | tt | convert | transistors, extracted array |
+| offset error (reported) | none | 0, 0, -0.11 LSB | tt, ss, ff | convert | transistors, extracted array |
+| gain error (reported) | none | 0, 0, -0.001 % | tt, ss, ff | convert | transistors, extracted array |
+| thresholds (the project's own) | within 0.25 LSB | 0.99, 0.90, 1.15 LSB, **not met** | tt, ss, ff | threshold | transistors, extracted array |
+| wake | at most 2 us (stretch 1 us) | 0.570 us, the first code | tt, ss, ff | wake | transistors, extracted array |
+| power | at most 250 uW | 80.1 uW | tt | power | transistors, extracted array |
+| pd_current | at most 2 uA | 0.157 uA | ff | pd | transistors, extracted array |
+| bias_startup | at most 1.5 us | 0.063, 0.071, 0.056 us | tt, ss, ff | startup | transistors |
+| missing_codes, 200 samples | at least 95% | 100% at each corner | tt, ss, ff | model | model |
+| missing_codes_plain (reported) | none | 100% at each corner | tt, ss, ff | model | model |
+| sndr, lowest of 200 samples | at least 45 dB (stretch 47) | 47.21, 47.87, 47.13 dB | tt, ss, ff | model | model |
+| model_agreement | within 1 LSB | 0 LSB | tt | agree | model and transistors |
+| ctrl_bench, ctrl_reset | 0 | 0 failures, 0 unknown outputs | | ctrl_bench, ctrl_reset | logic |
+| flow_setup, flow_hold, flow_routing | at least 0 ns, 0 ns; 0 | 0.000 ns, 0.235 ns; 0 | slow and fast, 5% derate | flow | routed controller |
 | threshold_error of the array alone (the project's own) | within 0.25 LSB | 0.169, 0.205, 0.187 LSB | tt, ss, ff | array_threshold | Magic's extraction |
 | sar_array drc, lvs, pex | pass | SIGNOFF PASS, 44,267 um² | | sar_array.toml | drawn |
-| missing codes, SNDR, model agreement | | not built yet | | model | |
 
-All nine inputs (128.5, 25.5, 230.5, 51.5, 204.5, 179.5, 76.5, 153.5 and 102.5 LSB) give their ideal codes at tt,
-ss and ff and in the five mismatch samples. The threshold row is open: the charge that `top` carries from one
-array to the other moves the later thresholds, most at D5 after a 64 LSB residue (design notes, Array and Array
-layout). Power at tt by block: comparator 44.7 uW, drivers 8.2 uW from vdda and 13.6 uW from vref, bias 7.3,
-array reference 3.1 and supply 1.2, bootstrap 1.4. In power-down at ff the bootstrap draws 0.147 uA of the
-0.157 uA.
+The threshold row is open: the charge that `top` carries from one array to the other moves the later
+thresholds, most at D5 after a 64 LSB residue (design notes, Array and Array layout; `doc/runs/r5_ctop_ff.md`).
+The redundant search absorbs it, and the model finds no missing code in either search at any corner. Power at
+tt by block: comparator 44.9 uW, drivers 8.6 uW from vdda and 13.6 uW from vref, bias 7.3, array reference 3.1
+and supply 1.2, bootstrap 1.4. In power-down at ff the bootstrap draws 0.147 uA of the 0.157 uA. The model
+(`doc/model.md`) takes its parameters from its own block runs at each corner; the comparator's trip point over
+five seeds has a sigma of 2.4, 2.0 and 2.9 mV at tt, ss and ff with the output offset storage, and its noise is
+an estimate from `.noise`.
 
 The block benches, held to the architecture's budgets by rows of the project's own (same run):
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| comparator decision for 0.25 LSB (ns) | 0.67 | 1.19 | 0.47 | 8 |
+| comparator decision for 0.25 LSB (ns) | 0.72 | 1.33 | 0.50 | 8 |
 | comparator strobe after the rising edge (ns) | 20.6 | 24.7 | 19.1 | about 20 |
-| comparator noise, estimate from .noise (uV rms) | 481 | 403 | 552 | 600 |
+| comparator noise, estimate from .noise (uV rms) | 480 | 403 | 551 | 600 |
 | comparator capacitance on top (fF) | 2.09 | 2.12 | 2.10 | 2.8 |
-| comparator trip point, five samples (mV) | -10.3, -5.5, 17.9, -8.5, 1.1 | | | within 30 |
+| comparator trip point, five samples (mV) | 0.2, -0.7, -0.7, -3.1, 1.7 | | | within 30 |
 | bootstrap Ron at 1.2 V (ohm) | 69.3 | 70.1 | 74.8 | |
 | largest thin-oxide stress (V) | 2.10 | 1.97 | 2.23 | 1.98, not met |
 | bottom-plate error at the sampling instant (LSB) | 0.0094 | 0.0100 | 0.0105 | 0.25 |
@@ -105,28 +115,31 @@ the same 8-core machine on 2026-12-25, one run after the other:
 | Sources | Configurations | CPU | Wall |
 |---|---|---|---|
 | 7e4c697 (whole converter on the schematic array, no threshold bench, no drawn array) | gist_sar | 4,758 s (79.3 min) | 1,214 s |
-| these sources (extracted array, threshold bench, the array's own sign-off) | gist_sar, sar_array | 2,182 s (36.4 min) | 614 s |
+| 61f0e09 (extracted array, threshold bench, the array's own sign-off) | gist_sar, sar_array | 2,182 s (36.4 min) | 614 s |
+| these sources (with the model, the agreement run, the flow and three planted faults) | gist_sar, sar_array | 5,615 s (93.6 min) | 1,893 s |
 
-That is 46% of the CPU before, with no row dropped. The whole converter simulates 504 MOSFETs (68 in the
-extracted array, whose switches are drawn as fingers of at most 4 um, 13 bias, 15 bootstrap, 44 comparator,
-364 drivers) and the array's 324 MIM units (64 of them dummies); the tt convert run of this sign-off simulated
-4.55 us in 119 s, about 26 s per simulated microsecond, with four runs at a time. Of the 2,182 s the whole-converter benches take 1,451 s
-(convert 921 s over its eight runs, threshold 307, wake 136, power 59, pd 28), the block benches and the
-controller about 670 s, and the array's own sign-off 65 s. The cut comes from three settings, each checked
-against the residue and threshold benches before it was taken (`doc/runs/residue_settings_ss.md`): KLU and a
-1 ns step limit in the whole-converter decks, `set xtrtol=7` in their control sections (ngspice otherwise lowers
-its truncation-error factor to 1 for the whole circuit because of the bridges), and the bottom-plate couplings
-under 0.1 fF moved to ground; the wake run also stops 4 codes after release. On a 2-core machine three times
-slower, the 36 CPU-minutes would take about 55 minutes of wall time for the sign-off with both cores busy, inside
-CI's 120 minutes. The whole `.ci/run` on a clean clone of these sources (packages, builds, pytest, the
-controller's benches and both sign-offs, with the sign-off's default of every core) took 446 s of wall time and
-2,691 s of CPU on the same machine.
+gist_sar took 5,543 s of CPU (1,867 s wall) and sar_array 72 s (26 s wall). The new parts are the flow (about
+16 CPU-minutes, most of it the detailed router, `doc/runs/flow.md`), the model bench at three corners (about 3.5
+CPU-minutes a corner, half of it the comparator's trip point over five seeds), the planted comparator fault,
+which runs the model bench again at every corner, and the agreement run (one convert run at tt beside the
+model). That is under the ceiling of 120 CPU-minutes. A machine with two cores, three times slower than this
+one, would need about 2.3 hours of wall time for the sign-off, more than CI's 120 minutes; the whole `.ci/run`
+on a clean clone of these sources is timed below.
+
+The whole converter simulates 508 MOSFETs (68 in the extracted array, whose switches are drawn as fingers of at
+most 4 um, 13 bias, 15 bootstrap, 48 comparator, 364 drivers) and the array's 324 MIM units (64 of them
+dummies); the tt convert run of this sign-off simulated 4.55 us in 170 s of analysis time, about 37 s per
+simulated microsecond, with other runs beside it on the machine. The earlier cut of the whole-converter benches comes from three settings, each checked against the
+residue and threshold benches before it was taken (`doc/runs/residue_settings_ss.md`): KLU and a 1 ns step
+limit in the whole-converter decks, `set xtrtol=7` in their control sections (ngspice otherwise lowers its
+truncation-error factor to 1 for the whole circuit because of the bridges), and the bottom-plate couplings
+under 0.1 fF moved to ground; the wake run also stops 4 codes after release.
 
 ## Getting started
 
 The project needs ngspice 45 with its Verilator bridge (`ngspice vlnggen`), Verilator, Icarus Verilog, Magic,
-Netgen and KLayout, Python 3 with pytest and gdstk, the sky130A PDK under `$PDK_ROOT`, and the sign-off command
-`signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+Netgen and KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with pytest,
+gdstk and NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list (`signoff/pending`), which `.ci/run` prints.
 
 ```
@@ -145,7 +158,10 @@ threshold` (every decision's threshold at tt), `make tables` (gm/ID, Ron and del
 `make netlists` (regenerates the typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`,
 `make residue` (the residue on `top` at every strobe at ss, recorded in `doc/runs/residue_ss.txt`), and `make
 wake`, `make power`, `make pd` for single whole-converter runs. Targets that run ngspice directly put the kit's
-`.spiceinit` beside the deck.
+`.spiceinit` beside the deck. The model has `make model` and `make agree` (one run each at tt), `make r5` and
+`make mismatch-sweep` (records in `doc/runs/`), and `make datasheet-plots`, which needs matplotlib
+(`python3 -m pip install matplotlib`, not needed by CI) and writes `doc/plots/`. `make flow` runs the controller
+through the OpenROAD flow.
 
 ## Verification
 
@@ -162,9 +178,13 @@ wake`, `make power`, `make pd` for single whole-converter runs. Targets that run
 | drivers_leak, drivers_seq | driver leakage in power-down, top-switch sequence gaps and time |
 | array_threshold (`signoff/sar_array.toml`) | the array alone on its extracted netlist, driven through 100 ohm legs: worst threshold error of D1 to D12 |
 | ctrl_bench, ctrl_reset | controller failures against the search model, unknown outputs after reset |
+| model | the parameters it took from its own block runs at the corner, then nmc_yield_pct and nmc_yield_plain_pct over 200 mismatch samples and the lowest sndr_db (`doc/model.md`) |
+| agree | the convert deck on the extracted array at tt beside the model at the same nine inputs, code_diff_max |
+| flow | the controller through the stock OpenROAD flow: setup_slack_ns, hold_slack_ns, route_violations (`doc/runs/flow.md`) |
 
 Runs recorded outside sign-off are in `doc/runs/`, each with the command that made it: the corner crossings
 (`crossings.md`), the D12 strobe sweep at ss (`r2_strobe_sweep_ss.md`), power-down in cycle 14 at ss
-(`r7_pd_cycle14_ss.md`), and the faster transient settings checked against the old ones
-(`residue_settings_ss.md`). The design review and its tests are in `doc/design_review.rst`, and the failures met
+(`r7_pd_cycle14_ss.md`), the faster transient settings checked against the old ones
+(`residue_settings_ss.md`), the model's mismatch sweep (`mismatch_sweep_tt.txt`) and the Ctop sweep of design
+review R5 beside the whole converter at ff (`r5_ctop_ff.md`). The design review and its tests are in `doc/design_review.rst`, and the failures met
 while designing in `doc/design_notes.md`.

@@ -42,6 +42,29 @@ and the input capacitance grows with the same area, so the Ctop budget holds the
 comparator alone now trips at -7.8, -1.8, -18.0, +4.2 and +10.8 mV for seeds 1 to 5 at tt (comp_offset bench in
 plain ngspice runs, not the sign-off seeds).
 
+**Missing codes from the trip point.** The first run of the model at tt gave no missing code in only 77% of 60
+mismatch samples, with the trip point spread of the comparator alone (11.5 mV sigma). The codes went missing at
+multiples of 32 in the samples whose trip point was beyond about -15 mV. The comparator sees a decision's
+residue scaled by that step's charge-sharing factor, 0.64 at D1, 0.71 at a re-check on four units and 0.96 at
+D13, so a -20 mV trip point moves the early thresholds by 6 to 7 LSB and the last ones by 4.4 LSB. The re-checks
+only compare early decisions with each other, so nothing corrects the difference of more than one LSB between
+the early and the late thresholds (design review C4). A larger input pair was no way out. The model gave 98%
+with three times the gate area, but that puts 6 fF on `top` against the 2.8 fF of the comp_input_cap row.
+The preamp now has output offset storage: while `rst` is high both inputs sit at vref, the latch gates are held
+on `pon`, and 20 fF MIM capacitors between the preamp outputs and the latch gates store the preamp's output
+offset. The trip point over the five sign-off seeds at tt went from -10.3 to +17.9 mV to -3.1 to +1.7 mV, the
+input capacitance stayed at 2.09 fF, and the model now gives 100% at tt.
+
+**Offset storage that settled too slowly.** With 53 fF storage capacitors the first conversion of the convert
+bench at tt came out one code high. While `rst` is high the storage capacitor of one side sits across `pop` and
+`pon`, which made the preamp's differential time constant about 8 ns, and the bench's first conversion only had
+46 ns of `rst`. The controller's outputs only became valid at the first clock edge, because its asynchronous
+reset saw no falling edge of `rst_n` at time zero, and `top` was not yet reset. The capacitors are now 20 fF
+(0.8 of the preamp's swing reaches the latch, 4 ns settling), and the whole-converter benches pull `rst_n` low at
+1 ns so that the reset acts as in silicon. The comparator benches hold `cen` low while `rst` is high, as the
+controller does in tracking. A first comp_decide run that let the latch fire during the storage phase decided
+a 0.25 LSB input wrong, because the latch gates were left with the charge of a fired latch.
+
 ## Bootstrap and drivers
 
 **Boost capacitor bottom dragged below ground.** While the boost capacitor charged vg at the start of tracking,
@@ -230,6 +253,10 @@ give when run alone. The cause was not found. The sweep now gives every strobe t
 transient. With a clock high time under about 1 ns at ss the strobe delay capacitor is not discharged, the
 latch is not reset and the previous decision repeats, so the clock needs a high time of at least 1 ns.
 
+**Mismatch seeds in a command bench.** A `.option seed` after the sign-off's header changed nothing, because the
+header already holds `.option seed=1` and ngspice keeps the first one. The model's decks put their own seed
+line before the header, and the model checks that two seeds give different unit capacitors.
+
 ## Controller
 
 **Code bits reversed.** The first bench run gave code 128 where 2 was expected, because the packed decision
@@ -249,3 +276,9 @@ the left of an assignment, so the section tables are functions with case stateme
 **Latch strobe in idle cycles.** `cen` was first high in every decision cycle, so the latch also fired in the
 secondary cycles that make no decision, which costs power and hides the re-check count. `cen` is now part of the
 candidate state and is high only in cycles that decide.
+
+**Reset release not synchronised.** rst_n reaches the controller's flip-flops directly, so a release that comes
+close to a clock edge from an asynchronous source can leave some flip-flops reset and others not for a cycle.
+The flow gives rst_n a 5 ns input budget and checks removal (doc/runs/flow.md), which only holds for a release
+timed to the clock. A two-stage reset synchroniser would delay the first conversion by two cycles and move every
+whole-converter bench's timing, and was not added. The finding stays open.

@@ -51,6 +51,24 @@ high corner, has only reached 0.37 V. At ss_hot the same mechanism gives 1.9796 
 0.4 mV inside the limit. The device and the instant were found by a copy of the boot_ron run that scans each
 pair separately (plain ngspice in a scratch folder, not committed).
 
+
+### Comparator with output offset storage
+
+The comparator gained output offset storage after the runs above (design notes, Comparator). Its two benches
+were run again at the four crossings, one at a time, with the same command on the working tree of
+2026-12-25 (the storage capacitors at 20 fF). Every row still holds.
+
+| Bench | Figure | Limit | ss_hot | ff_low | ss_rc_low | ff_rc_high | Met |
+|---|---|---|---|---|---|---|---|
+| comp_decide | decide_ns (ns) | at most 8 | 1.43 | 0.85 | 1.51 | 0.48 | all |
+| comp_decide | correct | at least 1 | 1 | 1 | 1 | 1 | all |
+| comp_noise | noise_uv (uV) | at most 600 | 485 | 550 | 452 | 479 | all |
+| comp_noise | cin_ff (fF) | at most 2.8 | 2.08 | 2.11 | 2.13 | 2.08 | all |
+
+The strobe after the rising edge is unchanged (23.25, 19.77, 22.15 and 21.09 ns), and the kickback into 106 fF
+at the next strobe is 2.2, 2.3, 1.8 and 2.4 uV. The whole-converter crossings below were not run again with
+this comparator.
+
 ## Reported figures
 
 These figures have no row and are given for comparison with the architecture's budgets.

@@ -51,7 +51,7 @@ The clock cannot place a strobe earlier than 8.8 ns, so the boundary itself was 
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Residue (LSB) | -1.60 | +10.74 | +3.05 | -1.42 | +0.64 | +0.39 | +0.32 | +0.29 | +0.29 | +0.29 | +0.29 |
 
-The residue rings while the controller's outputs (2.5 ns after the edge) and the largest group switch, takes
+The residue rings while the controller's outputs (2.5 ns after the edge in this run, before the routed controller gave 3.9 ns) and the largest group switch, takes
 its final sign 5.21 ns after the rising edge and is within 0.01 LSB of its final value from about 9 ns. The
 earliest right strobe therefore lies between 5.2 and 8.8 ns, and the array's half of the step has at least
 15.9 ns of margin at ss.

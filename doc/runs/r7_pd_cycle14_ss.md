@@ -4,7 +4,7 @@ The controller passes pd through two flip-flops on the rising clock edge. The fi
 counter at the next edge, so the conversion under way ends there without dvalid, unless the counter has
 already reached cycle 15. In that case D13 is still decided and its code is registered with dvalid at the end
 of cycle 15. The second stage drives `pda`, one edge after the first, so `pda` rises at the same edge that
-drops or registers the conversion and reaches the comparator and the bias through the same 2.5 ns output delay
+drops or registers the conversion and reaches the comparator and the bias through the same 2.5 ns output delay (the bridges' figure when this was run; the routed controller now gives 3.9 ns)
 as every other controller output. After pd falls, `pda` falls two edges later and the next conversion starts
 tracking at once.
 

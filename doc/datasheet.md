@@ -1,0 +1,125 @@
+# gist-sar datasheet
+
+gist-sar is an 8-bit, 2 MS/s single-ended SAR ADC hard macro in SKY130 for the I or Q baseband of a
+duty-cycled receiver. It converts 0 to 1.2 V (the reference) in 16 cycles of a 32 MHz clock and sleeps in
+power-down between packets. The capacitor DAC is a dual junction-splitting array of 256 cap_mim_m3_1 units: each
+decision joins one more section to the comparator node, and a secondary half re-checks the early decisions with
+twice the capacitance that made them (Lee and Park, "Capacitor Array Structure and Switching Control Scheme to
+Reduce Capacitor Mismatch Effects for SAR Analog-to-Digital Converters", Sections II and III). The comparator is
+a preamplifier with output offset storage and a StrongARM latch, and the conversion controller is synthesised
+logic.
+
+Every figure below names its source: the model of errors and noise (`doc/model.md`), the transistors with the
+analog blocks as schematics, or the extracted layout. In every whole-converter figure the array is Magic's
+extraction of the drawn array, and the bootstrap, drivers, comparator and bias are schematics with estimated
+wire loads. Unless a row says otherwise the figures come from `signoff run -j 4 signoff/gist_sar.toml` on
+2026-12-25 (the sources of this document's commit).
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | analog supply 1.62 to 1.98 V and ground |
+| dvdd, dvss | supply | logic supply 1.8 V (the controller's output cells) and logic ground |
+| vref | input | 1.2 V reference, also the top-plate reset level; sets the 0 to 1.2 V input range |
+| vin | input | analog input, sampled on the bottom plates during cycles 0 to 2 |
+| clk | input | 32 MHz clock, 50% duty |
+| rst_n | input | asynchronous reset, active low |
+| pd | input | power-down, active high, synchronised in two stages |
+| dout[7:0] | output | code, valid while dvalid is high |
+| dvalid | output | high for one cycle after each conversion |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Analog supply vdda | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Reference vref | 1.2 V through at most 10 ohm |
+| Input vin | 0 to 1.2 V through at most 100 ohm |
+| Clock | 32 MHz, 16 cycles a conversion, 2 MS/s |
+| Corners simulated | tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low) |
+
+## Figures of the specification
+
+| Row | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| Code error against the best-fit line, nine code-centre inputs, no trim | within 1 LSB | 0 LSB | 0 LSB | 0.89 LSB | transistors, extracted array | convert |
+| Code error, five mismatch samples at tt | within 1 LSB | 0, 0.81, 0.89, 0, 0 LSB | | | transistors, extracted array | convert |
+| Offset error before trim (reported) | | 0 LSB | 0 LSB | -0.11 LSB | transistors, extracted array | convert |
+| Gain error before trim (reported) | | 0% | 0% | -0.001% | transistors, extracted array | convert |
+| Power-down release to the first code within 1 LSB | at most 2 us (stretch 1 us) | 0.570 us | 0.569 us | 0.570 us | transistors, extracted array | wake |
+| Analog supply plus reference power at 2 MS/s | at most 250 uW | 80.1 uW | | | transistors, extracted array | power |
+| Supply plus reference current in power-down | at most 2 uA | | | 0.157 uA (85 C) | transistors, extracted array | pd |
+| Samples with no missing code, redundant search, of 200 | at least 95% | 100% | 100% | 100% | model | model |
+| Samples with no missing code, plain junction-splitting search (reported) | | 100% | 100% | 100% | model | model |
+| SNDR, 0.45 MHz at 2 MS/s, lowest of 200 samples | at least 45 dB (stretch 47 dB) | 47.21 dB | 47.87 dB | 47.13 dB | model | model |
+| Model against the transistors, nine code-centre inputs | within 1 code | 0 codes | | | model and transistors, extracted array | agree |
+| Bias start-up from discharged nodes | at most 1.5 us | 0.063 us | 0.071 us | 0.056 us | transistors | startup |
+
+The code error at ff and in two of the mismatch samples comes from single codes one away from the others' line
+(at ff, 128.5 LSB gives 127 while the other eight inputs give their ideal codes). The SNDR includes the comparator's noise, which is an
+estimate from `.noise` (480 uV rms at tt, 403 uV at ss, 551 uV at ff), kT/C of every sampled group, the trip
+point spread and the systematic threshold errors of the drawn array. The model's parameters at each corner, and
+how it gets them, are in `doc/model.md`.
+
+The controller's figures come from the stock OpenROAD flow on sky130_fd_sc_hd (`flow` bench,
+`doc/runs/flow.md`): setup slack 0.000 ns and hold slack +0.235 ns over the slow and fast corners with a 5%
+derate, no routing violation, and a largest clock-to-output of 3.9 ns at ss, which the whole-converter runs use.
+
+## Linearity and spectrum
+
+The model at tt, sample 35 of 200 (the one with the median SNDR, 47.88 dB), has a DNL from -0.47 to +0.47 LSB
+and an INL from -0.13 to +0.46 LSB (end-point line, from a ramp of 32 points an LSB without noise). The typical
+samples at ss and ff stay within 0.31 and 0.41 LSB of DNL. The largest DNL steps recur every eight codes; the
+model's systematic threshold errors of the drawn array (0.1 to 0.35 LSB a decision) are part of them, which no
+run has separated. Over the 200 samples at every corner no code is missing with
+either search. The thresholds row, every decision within 0.25 LSB of its level, is not met on the transistors
+(0.99, 0.90 and 1.15 LSB at tt, ss and ff, `threshold` bench); the redundant search absorbs that spread, and the
+largest part of it, the D5 re-check after a large residue, is described in `doc/runs/r5_ctop_ff.md`.
+
+![DNL and INL](plots/dnl_inl_tt.png)
+
+![Output spectrum](plots/spectrum_tt.png)
+
+## Wake-up
+
+After pd falls with the bias nodes discharged, the bias is up within 0.07 us and the first conversion after the
+two-stage synchroniser already gives its settled code, 0.57 us after the release at every corner. The plot is
+from `signoff sim signoff/gist_sar.toml wake --corner tt` on the same sources, with the bias line saved.
+
+![Wake-up codes](plots/wake_tt.png)
+
+## Power
+
+At tt the converter draws 80.1 uW from vdda and vref at 2 MS/s with a full-scale 0.45 MHz sine: comparator
+44.9 uW, drivers 8.6 uW from vdda and 13.6 uW from vref, bias 7.3 uW, array 1.2 uW from vdda and 3.1 uW from
+vref, bootstrap 1.4 uW. The logic supply dvdd is not counted. In power-down at ff and 85 C the whole draws
+0.157 uA, of which the bootstrap takes 0.147 uA.
+
+![Power by block](plots/power_tt.png)
+
+## Area
+
+The capacitor array is drawn (`tools/draw_array.py`): 209 um by 212 um, 44,267 um², clean in Magic DRC and
+matched in netgen LVS (`signoff run signoff/sar_array.toml`). The routed controller is 194.9 um square
+(37,969 um² of die, 15,750 um² of cells). The bootstrap, drivers, comparator and bias are not drawn yet, so the
+macro's total area is not known.
+
+![The drawn array](sar_array.png)
+
+## Open items
+
+Three figures are not met, each with three recorded attempts in `doc/design_notes.md`, and are listed in
+`signoff/pending`:
+
+- the largest voltage across a thin-oxide device of the bootstrap is 2.23 V at ff against 1.98 V (2.10 V at tt,
+  1.97 V at ss);
+- the project's own thresholds row (0.25 LSB) is at 0.99 to 1.15 LSB;
+- at the crossing ff, 1.62 V and 85 C the whole converter misses codes by up to 3.7 LSB (schematic array,
+  `doc/runs/crossings.md`), from leakage of the lvt junction switches.
+
+The controller's rst_n is released into its flip-flops without a synchroniser (design notes, Controller).
+
+The plots are made by `tools/datasheet_plots.py` (`make datasheet-plots`, which runs the model, wake and power
+benches at tt and needs matplotlib).
