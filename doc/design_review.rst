@@ -6,6 +6,10 @@ of the plan added cases C1 to C4. Each row gives the failing case, its severity,
 and the test or run that shows it. A run named here that is not built yet is on the pending list
 (``signoff/pending``) and says so in the last column.
 
+Two changes came after the review and have had no review of their own: the comparator's output offset storage,
+which gave ``sar_comp`` the port ``rst`` (the fix of C4 below), and the bridges' clock-to-output of 3.9 ns in
+place of the plan's 2.5 ns, taken from the routed controller (R2 below).
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 9 28 23

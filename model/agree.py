@@ -68,17 +68,16 @@ def model_codes(parameters, inputs):
 
 
 def main():
+    _, parameters = params.at_this_corner("agree", mismatch=False)
+    if parameters is None:
+        return 1
     try:
         corner = blocks.Corner.from_environment()
-        parameters = params.measure(corner, mismatch=False)
         inputs, transistors = transistor_codes(corner)
-    except (blocks.BlockError, params.ParameterError, convert_post.RunError, OSError, ValueError) as error:
+    except (*params.FAILURES, convert_post.RunError) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
     model = model_codes(parameters, inputs)
-    print("model parameters from block runs at this corner, no mismatch:")
-    for line in parameters.report():
-        print(line)
     print(f"{'input (LSB)':>12s} {'transistors':>12s} {'model':>6s}")
     for x, a, b in zip(inputs, transistors, model):
         print(f"{x:12.2f} {a:12d} {b:6d}")

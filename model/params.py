@@ -1,6 +1,7 @@
 """The model's parameters at one corner, from block simulations through the sign-off's header and netlist."""
 import os
 import re
+import sys
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -23,6 +24,10 @@ BORROWED = {5: 3, 7: 3, 9: 3, 11: 3, 13: 12}
 
 class ParameterError(Exception):
     pass
+
+
+# what a failed block run or a garbled input raises
+FAILURES = (blocks.BlockError, ParameterError, OSError, ValueError)
 
 
 @dataclass
@@ -151,3 +156,18 @@ def measure(corner, mismatch=True):
     table = [(decision, simulated[decision], modelled[decision]) for decision in sorted(simulated)]
     return Parameters(array, unit_cap, unit_sigma, offsets, noise, cin, wire, shift, table,
                       corner.vref, corner.temp_c)
+
+
+def at_this_corner(tool, mismatch=True):
+    """Name of the sign-off's corner and the parameters measured there, printed; None after a failure."""
+    try:
+        corner = blocks.Corner.from_environment()
+        parameters = measure(corner, mismatch)
+    except FAILURES as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return None, None
+    name = os.environ.get("SIGNOFF_CORNER", "corner")
+    print(f"{tool} at {name}: parameters from block runs at this corner" + ("" if mismatch else ", no mismatch"))
+    for line in parameters.report():
+        print(line)
+    return name, parameters

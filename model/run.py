@@ -10,7 +10,6 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import blocks  # noqa: E402
 import converter  # noqa: E402
 import figures  # noqa: E402
 import params  # noqa: E402
@@ -91,16 +90,9 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
-    try:
-        corner = blocks.Corner.from_environment()
-        parameters = params.measure(corner)
-    except (blocks.BlockError, params.ParameterError, OSError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+    name, parameters = params.at_this_corner("model")
+    if parameters is None:
         return 1
-    name = os.environ.get("SIGNOFF_CORNER", "corner")
-    print(f"model at {name}: parameters from block runs at this corner")
-    for line in parameters.report():
-        print(line)
     results = monte_carlo(parameters, args.samples, args.seed, name)
     figures_found = summary(results)
     print(f"{args.samples} mismatch samples, seed {args.seed}: {figures_found['missing_total']} missing codes in all "

@@ -10,7 +10,6 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import blocks  # noqa: E402
 import converter  # noqa: E402
 import figures  # noqa: E402
 import params  # noqa: E402
@@ -157,16 +156,9 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=run.SAMPLES)
     parser.add_argument("--seed", type=int, default=run.SEED)
     args = parser.parse_args(argv)
-    try:
-        corner = blocks.Corner.from_environment()
-        parameters = params.measure(corner)
-    except (blocks.BlockError, params.ParameterError, OSError, ValueError) as error:
-        print(f"sweep: {error}", file=sys.stderr)
+    name, parameters = params.at_this_corner("sweep")
+    if parameters is None:
         return 1
-    name = os.environ.get("SIGNOFF_CORNER", "corner")
-    print(f"model at {name}, parameters from block runs at this corner")
-    for line in parameters.report():
-        print(line)
     print("")
     if args.record == "mismatch":
         lines = mismatch_sweep(parameters, args.samples, args.seed, name)

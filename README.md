@@ -15,7 +15,7 @@ Analog-to-Digital Converters", Sections II and III).
                                  ▼                          │
  lvl[56:0] ─▶ [sar_drivers] ─▶ 57 bottom plates ─▶ [sar_array]  main M1..M7 ─ stm ─┐
  trk rst jm js ─▶            ─▶ top-switch gates ─▶            secondary S1..S6 ─ sts ┼─ top ─▶ [sar_comp] ─ q ─▶ sar_ctrl
- stm sts nrst                                                  ref sample cap ───────── ref ─▶    ▲ vbn, clk, cen, pda
+ stm sts nrst                                                  ref sample cap ───────── ref ─▶    ▲ vbn, clk, cen, rst, pda
                                                                                    [sar_bias] ─ vbn ┘ ◀─ pda
  sar_ctrl (SystemVerilog, in ngspice through d_cosim): clk rst_n pd q ─▶ lvl trk rst jm js stm sts nrst cen pda dout[7:0] dvalid
 ```
@@ -25,10 +25,12 @@ Analog-to-Digital Converters", Sections II and III).
 | sar_bootstrap | `spice/sar_bootstrap.spice` | Bootstrapped thin-oxide NMOS switch, bulk on vbus, vbus parked at vssa outside tracking |
 | sar_array | `spice/sar_array.spice` (from `tools/gen_array.py`), layout from `tools/draw_array.py` | 256 cap_mim_m3_1 units in sections M1..M7 and S1..S6, the `ref` sample cap, lvt top-side switches, drawn common-centroid with a dummy ring |
 | sar_drivers | `spice/sar_drivers.spice` (from `tools/gen_drivers.py`) | 57 bottom-plate drivers of 5 devices, shared break-before-make, top-switch sequencer |
-| sar_comp | `spice/sar_comp.spice` | NMOS preamp, StrongARM latch, output latch, RC strobe delay gated by `cen` |
+| sar_comp | `spice/sar_comp.spice` | NMOS preamp with output offset storage (while `rst` is high), StrongARM latch, output latch, RC strobe delay gated by `cen` |
 | sar_bias | `spice/sar_bias.spice` | Beta multiplier with a res_high_po resistor, start-up and power-down |
 | sar_ctrl | `rtl/sar_ctrl.sv` | Redundant search, sampling instant, top-switch sequence, power-down synchroniser |
 | gist_sar | `spice/gist_sar.spice` (from `tools/gen_top.py`) | Analog top with estimated wire loads outside the array and the controller through d_cosim |
+| model | `model/` (`doc/model.md`) | Charge model of the array and both searches, with parameters from block runs at each corner |
+| flow | `flow/` (`doc/runs/flow.md`) | The controller through the stock OpenROAD flow on sky130_fd_sc_hd |
 
 The array is the one drawn block. `make gds` writes `build/gds/sar_array.gds`; its own sign-off
 (`signoff/sar_array.toml`) extracts it with Magic, and `make extract` writes Magic's netlist and the one that the

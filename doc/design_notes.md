@@ -55,15 +55,15 @@ on `pon`, and 20 fF MIM capacitors between the preamp outputs and the latch gate
 offset. The trip point over the five sign-off seeds at tt went from -10.3 to +17.9 mV to -3.1 to +1.7 mV, the
 input capacitance stayed at 2.09 fF, and the model now gives 100% at tt.
 
-**Offset storage that settled too slowly.** With 53 fF storage capacitors the first conversion of the convert
-bench at tt came out one code high. While `rst` is high the storage capacitor of one side sits across `pop` and
-`pon`, which made the preamp's differential time constant about 8 ns, and the bench's first conversion only had
-46 ns of `rst`. The controller's outputs only became valid at the first clock edge, because its asynchronous
-reset saw no falling edge of `rst_n` at time zero, and `top` was not yet reset. The capacitors are now 20 fF
-(0.8 of the preamp's swing reaches the latch, 4 ns settling), and the whole-converter benches pull `rst_n` low at
-1 ns so that the reset acts as in silicon. The comparator benches hold `cen` low while `rst` is high, as the
-controller does in tracking. A first comp_decide run that let the latch fire during the storage phase decided
-a 0.25 LSB input wrong, because the latch gates were left with the charge of a fired latch.
+**Offset storage that settled too slowly.** With 53 fF storage capacitors the first conversion of the convert bench
+at tt came out one code high. While `rst` is high the storage capacitor of one side sits across `pop` and `pon`,
+which puts about 126 fF on the 62 kohm loads, a differential time constant near 8 ns by hand, and the bench's first
+conversion only had 46 ns of `rst`. The controller's outputs only became valid at the first clock edge, because its
+asynchronous reset saw no falling edge of `rst_n` at time zero, and `top` was not yet reset. The capacitors are now
+20 fF (0.8 of the preamp's swing reaches the latch, 4 ns settling), and the whole-converter benches pull `rst_n`
+low at 1 ns so that the reset acts as in silicon. The comparator benches hold `cen` low while `rst` is high, as the
+controller does in tracking. A first comp_decide run that let the latch fire during the storage phase decided a
+0.25 LSB input wrong, because the latch gates were left with the charge of a fired latch.
 
 ## Bootstrap and drivers
 
