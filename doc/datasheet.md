@@ -57,11 +57,11 @@ wire loads. Unless a row says otherwise the figures come from `signoff run -j 4 
 | Model against the transistors, nine code-centre inputs | within 1 code | 0 codes | | | model and transistors, extracted array | agree |
 | Bias start-up from discharged nodes | at most 1.5 us | 0.063 us | 0.071 us | 0.056 us | transistors | startup |
 
-The code error at ff and in two of the mismatch samples comes from single codes one away from the others' line
-(at ff, 128.5 LSB gives 127 while the other eight inputs give their ideal codes). The SNDR includes the comparator's noise, which is an
-estimate from `.noise` (480 uV rms at tt, 403 uV at ss, 551 uV at ff), kT/C of every sampled group, the trip
-point spread and the systematic threshold errors of the drawn array. The model's parameters at each corner, and
-how it gets them, are in `doc/model.md`.
+The code error at ff and in two of the mismatch samples comes from single codes one away from the others' line (at
+ff, 128.5 LSB gives 127 while the other eight inputs give their ideal codes). The SNDR includes the comparator's
+noise, which is an estimate from `.noise` (480 uV rms at tt, 403 uV at ss, 551 uV at ff), kT/C of every sampled
+group, the trip point spread and the systematic threshold errors of the drawn array. The model's parameters at each
+corner, and how it gets them, are in `doc/model.md`.
 
 The controller's figures come from the stock OpenROAD flow on sky130_fd_sc_hd (`flow` bench,
 `doc/runs/flow.md`): setup slack 0.000 ns and hold slack +0.235 ns over the slow and fast corners with a 5%
@@ -69,14 +69,14 @@ derate, no routing violation, and a largest clock-to-output of 3.9 ns at ss, whi
 
 ## Linearity and spectrum
 
-The model at tt, sample 35 of 200 (the one with the median SNDR, 47.88 dB), has a DNL from -0.47 to +0.47 LSB
-and an INL from -0.13 to +0.46 LSB (end-point line, from a ramp of 32 points an LSB without noise). The typical
-samples at ss and ff stay within 0.31 and 0.41 LSB of DNL. The largest DNL steps recur every eight codes; the
-model's systematic threshold errors of the drawn array (0.1 to 0.35 LSB a decision) are part of them, which no
-run has separated. Over the 200 samples at every corner no code is missing with
-either search. The thresholds row, every decision within 0.25 LSB of its level, is not met on the transistors
-(0.99, 0.90 and 1.15 LSB at tt, ss and ff, `threshold` bench); the redundant search absorbs that spread, and the
-largest part of it, the D5 re-check after a large residue, is described in `doc/runs/r5_ctop_ff.md`.
+The model at tt, sample 35 of 200 (the one with the median SNDR, 47.88 dB), has a DNL from -0.47 to +0.47 LSB and
+an INL from -0.13 to +0.46 LSB (end-point line, from a ramp of 32 points an LSB without noise). The typical samples
+at ss and ff stay within 0.31 and 0.41 LSB of DNL. The largest DNL steps recur every eight codes; the model's
+systematic threshold errors of the drawn array (0.1 to 0.35 LSB a decision) are part of them, which no run has
+separated. Over the 200 samples at every corner no code is missing with either search. The thresholds row, every
+decision within 0.25 LSB of its level, is not met on the transistors (0.99, 0.90 and 1.15 LSB at tt, ss and ff,
+`threshold` bench); the redundant search absorbs that spread, and the largest part of it, the D5 re-check after a
+large residue, is described in `doc/runs/r5_ctop_ff.md`.
 
 ![DNL and INL](plots/dnl_inl_tt.png)
 
@@ -84,8 +84,9 @@ largest part of it, the D5 re-check after a large residue, is described in `doc/
 
 ## Wake-up
 
-After pd falls with the bias nodes discharged, the bias is up within 0.07 us and the first conversion after the
-two-stage synchroniser already gives its settled code, 0.57 us after the release at every corner. The plot is
+After pd falls with the bias nodes discharged, the bias line rises about 60 ns later, once the two-stage
+synchroniser releases `pda`, and settles within about 0.1 us. The first conversion already gives its settled
+code, 0.57 us after the release at every corner. The plot is
 from `signoff sim signoff/gist_sar.toml wake --corner tt` on the same sources, with the bias line saved.
 
 ![Wake-up codes](plots/wake_tt.png)
@@ -116,7 +117,7 @@ Three figures are not met, each with three recorded attempts in `doc/design_note
 - the largest voltage across a thin-oxide device of the bootstrap is 2.23 V at ff against 1.98 V (2.10 V at tt,
   1.97 V at ss);
 - the project's own thresholds row (0.25 LSB) is at 0.99 to 1.15 LSB;
-- at the crossing ff, 1.62 V and 85 C the whole converter misses codes by up to 3.7 LSB (schematic array,
+- at the crossing ff, 1.62 V and 85 C the whole converter's code error is 3.73 LSB (schematic array,
   `doc/runs/crossings.md`), from leakage of the lvt junction switches.
 
 The controller's rst_n is released into its flip-flops without a synchroniser (design notes, Controller).
