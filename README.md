@@ -153,7 +153,7 @@ make test      # pytest, the controller bench and reset test, and signoff run on
 ```
 
 `make test` is the project's test command and what `.ci/run` runs after building from source. Its sign-off runs
-take about 36 CPU-minutes (Results, Sign-off time).
+take about 94 CPU-minutes (Results, Sign-off time).
 
 `make convert` prints one line a conversion (`input 8: 153.50 LSB gives code 153 ...`), the re-checks of every
 conversion and the fitted figures, for the typical run and five mismatch samples.
