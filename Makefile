@@ -14,7 +14,7 @@ include mk/model.mk
 include mk/flow.mk
 
 # generated netlists, committed beside their generators
-netlists: spice/sar_array.spice spice/sar_drivers.spice spice/gist_sar.spice
+netlists: spice/sar_array.spice spice/sar_drivers.spice spice/gist_sar.spice model/decks/unit_cap.sp
 
 spice/sar_array.spice: tools/gen_array.py
 	$(PYTHON) tools/gen_array.py --out $@
@@ -24,6 +24,9 @@ spice/sar_drivers.spice: tools/gen_drivers.py
 
 spice/gist_sar.spice: tools/gen_top.py
 	$(PYTHON) tools/gen_top.py --out $@
+
+model/decks/unit_cap.sp: model/decks/make_unit_cap.py
+	$(PYTHON) model/decks/make_unit_cap.py --out $@
 
 # gm/ID, Ron and delay tables at tt, ss and ff
 tables:

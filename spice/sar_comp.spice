@@ -18,7 +18,7 @@ xcl2 pop vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcl1
 * output offset storage
 * While rst is high both inputs sit at vref, and the latch gates are held on pon, so xcc1 stores the
 * preamp's output offset. The latch then sees only the change since the sampling instant, and the pair's
-* offset drops out. Both switches tie their gate to the same node, so their charge is common mode.
+* offset drops out. Both switches hold a latch gate on the same node (pon), so their charge is common mode.
 xcc1 lgp pop sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF against about 5 fF of latch gate, 0.8 of the swing, and a 4 ns settling while rst is high
 xcc2 lgn pon sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcc1
 xmaz1 lgp azb pon vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 0.3 ns on xcc1 at 1.2 V

@@ -1,4 +1,5 @@
 * comp_offset: sar_comp trip point from a ramp on inn down and back up, strobed every cycle
+* The seed comes before the header, whose own .option seed=1 ngspice would otherwise keep.
 .option seed=@SEED@
 .include @HEADER@
 .param MC_MM_SWITCH=@MISMATCH@

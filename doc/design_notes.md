@@ -257,6 +257,15 @@ latch is not reset and the previous decision repeats, so the clock needs a high 
 header already holds `.option seed=1` and ngspice keeps the first one. The model's decks put their own seed
 line before the header, and the model checks that two seeds give different unit capacitors.
 
+**Trip points on a grid.** The model's first trip-point deck ramped `inn` at 0.5 mV and then 1.25 mV a strobe,
+and every seed came out on that grid (-2.49, 1.22, -1.25, 1.24 and 1.25 mV at ss), coarse against a spread of
+about 2 mV. The way up now starts half a cycle after the way down, so its strobes fall between the other's and
+the mean resolves a quarter of a step, 0.6 mV at 2.5 mV a strobe. A 0.1 ns step limit instead of 40 ps moved a
+trip point by 0.6 mV and was not taken.
+
+**Model module shadowed.** The model's netlist reader was first called `netlist`, the name of a module in
+`tools/`, and the whole pytest run imported the wrong one. It is now `model/array_netlist.py`.
+
 ## Controller
 
 **Code bits reversed.** The first bench run gave code 128 where 2 was expected, because the packed decision
