@@ -124,12 +124,13 @@ gist_sar took 5,543 s of CPU (1,867 s wall) and sar_array 72 s (26 s wall). The 
 16 CPU-minutes, most of it the detailed router, `doc/runs/flow.md`), the model bench at three corners (about 3.5
 CPU-minutes a corner, half of it the comparator's trip point over five seeds), the planted comparator fault,
 which runs the model bench again at every corner, and the agreement run (one convert run at tt beside the
-model). That is under the ceiling of 120 CPU-minutes. A machine with two cores, three times slower than this
-one, would need about 2.3 hours of wall time for the sign-off, more than CI's 120 minutes. The whole `.ci/run`
-on a clean clone of ab916a8 (packages, builds, pytest, the controller's benches and both sign-offs, with the
-sign-off's default of every core) took 1,389 s of wall time and 6,165 s of CPU on the same machine, and ended
-green with gist_sar SIGNOFF OPEN (only boot_stress and thresholds failed, both pending) and sar_array SIGNOFF
-PASS.
+model). That is under the ceiling of 120 CPU-minutes. The whole `.ci/run` on a clean clone of 3b2c3e7
+(packages, builds, pytest, the controller's benches and both sign-offs, with the sign-off's default of every
+core) took 1,367 s of wall time and 6,167 s (103 min) of CPU on the same machine, and ended green with gist_sar
+SIGNOFF OPEN (only boot_stress and thresholds failed, both pending) and sar_array SIGNOFF PASS. On two cores of
+this machine's speed that CI run needs about 52 minutes, inside CI's 120. A machine with two cores that is
+three times slower would need about 2.6 hours, which does not fit; the flow (16 CPU-minutes) and the model
+with its planted fault (about 21) would have to shrink first.
 
 The whole converter simulates 508 MOSFETs (68 in the extracted array, whose switches are drawn as fingers of at
 most 4 um, 13 bias, 15 bootstrap, 48 comparator, 364 drivers) and the array's 324 MIM units (64 of them

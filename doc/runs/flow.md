@@ -95,4 +95,5 @@ of rst_n at ff. CPU time was measured with /usr/bin/time -v around `make -s flow
 detailed router, whose pin access takes about 2 min (it also runs once before global routing), and whose last
 pass spent about 5 min on the final four met1 spacing violations. One site of detailed-placement padding brought
 the whole run down to 8.5 CPU minutes, but the setup slack fell to -0.13 ns, so the padding is not used. A run at
-55% utilisation (before the fanout limit was added) routed more slowly and gave no better slack.
+55% utilisation (before the fanout limit was added) routed more slowly and gave no better slack. A run at 20%
+utilisation (with the fanout limit, on 2026-12-25) took 13.4 CPU minutes and ended at -0.104 ns, so 35% stays.
