@@ -6,10 +6,11 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists tables convert threshold wake power pd startup residue pytest test clean
 
-all: netlists ctrl-cosim extract
+all: netlists ctrl-cosim extract comp-gds
 
 include mk/ctrl.mk
 include mk/array.mk
+include mk/comp.mk
 include mk/model.mk
 include mk/flow.mk
 

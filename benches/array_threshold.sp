@@ -10,8 +10,10 @@
 
 * Two conversions with the same plate and gate sequence, vin1 then vin2, so that each step's
 * attenuation is the residue difference over the input difference. The sequence is the controller's for
-* vin1: D1 on M1, D2 on M1+M2 (m2 toggles), the re-check of N1 on S1 through sts, then the main alone up
-* to D12, while S2 to S5 join the secondary one cycle after each main step. It stops after D12.
+* vin1: D1 on M1, D2 on M1+M2 (m2 toggles), the re-check of N1 on S1, then the main alone up to D12,
+* while S2 to S5 join the secondary one cycle after each main step. It stops after D12. Main decisions
+* are read on tm against ref and the re-check on ts against refs, each carrying its comparator input;
+* the join stays open.
 
 * supplies
 vsup sup 0 {vdd}
@@ -130,29 +132,23 @@ rjs5 js5src js5_b 50
 vjs6 js6src 0 pulse({dvdd} 0 {15*T+1n} 0.5n 0.5n {T-1.5n} {16*T})
 rjs6 js6src js6_b 50
 
-* Move to the secondary in cycle 5 and back in cycle 6, in the sequencer's order: the old top switch
-* opens, nrst pulses for 1 ns, then the new switch closes.
-vstm stmsrc 0 pulse(0 {dvdd} {5*T+1n} 0.5n 0.5n {T+1.5n} {16*T})
-rstm stmsrc stm_b 50
-vsts stssrc 0 pulse({dvdd} 0 {5*T+3n} 0.5n 0.5n {T-2.5n} {16*T})
-rsts stssrc sts_b 50
-vnrst nrstsrc 0 pwl(0 {dvdd} {5*T+1.5n} {dvdd} {5*T+2n} 0 {5*T+2.5n} 0 {5*T+3n} {dvdd}
-+ {6*T+1.5n} {dvdd} {6*T+2n} 0 {6*T+2.5n} 0 {6*T+3n} {dvdd}
-+ {21*T+1.5n} {dvdd} {21*T+2n} 0 {21*T+2.5n} 0 {21*T+3n} {dvdd}
-+ {22*T+1.5n} {dvdd} {22*T+2n} 0 {22*T+2.5n} 0 {22*T+3n} {dvdd})
-rnrst nrstsrc nrst_b 50
+* join open, join node on vref
+vjoin join_b 0 {dvdd}
+vtopreset tr_b 0 0
 
 xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28
 + b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39 b40 b41 b42 b43 b44 b45 b46 b47 b48 b49 b50 b51 b52 b53 b54 b55 b56
-+ top ref vref rst_b jm2_b jm3_b jm4_b jm5_b jm6_b jm7_b js2_b js3_b js4_b js5_b js6_b stm_b sts_b nrst_b vdda 0
++ top tm ts ref refs vref rst_b jm2_b jm3_b jm4_b jm5_b jm6_b jm7_b js2_b js3_b js4_b js5_b js6_b join_b join_b tr_b vdda 0
 + sar_array
 
-* comparator inputs
-ctop top 0 2f
-cref ref 0 2f
+* comparator inputs with their wires: one input device and 2 fF on each top and reference
+ctm tm 0 4f
+cts ts 0 4f
+cref ref 0 4f
+crefs refs 0 4f
 
 .tran 0.1n {32*T}
-.save v(top) v(ref)
+.save v(tm) v(ts) v(ref) v(refs)
 
 .control
 set num_threads=1
@@ -160,6 +156,7 @@ run
 * decision cycles and their nodes as fractions of vref
 compose cycle values 3 4 5 6 8 10 12 14
 compose node values 0.5 0.25 0.5 0.375 0.4375 0.46875 0.484375 0.4921875
+compose secondary values 0 0 1 0 0 0 0 0
 let lsb = vref / 256
 let count = length(cycle)
 let err = vector(count) * 0
@@ -167,10 +164,17 @@ let i = 0
 while i < count
   let t1 = cycle[i] * T + 28n
   let t2 = t1 + 16 * T
-  meas tran top1 find v(top) at=$&t1
-  meas tran ref1 find v(ref) at=$&t1
-  meas tran top2 find v(top) at=$&t2
-  meas tran ref2 find v(ref) at=$&t2
+  if secondary[i] > 0
+    meas tran top1 find v(ts) at=$&t1
+    meas tran top2 find v(ts) at=$&t2
+    meas tran ref1 find v(refs) at=$&t1
+    meas tran ref2 find v(refs) at=$&t2
+  else
+    meas tran top1 find v(tm) at=$&t1
+    meas tran top2 find v(tm) at=$&t2
+    meas tran ref1 find v(ref) at=$&t1
+    meas tran ref2 find v(ref) at=$&t2
+  end
   let r1 = top1 - ref1
   let r2 = top2 - ref2
   let gain = (r1 - r2) / (vin2 - vin1)

@@ -31,8 +31,11 @@ vtop topsrc 0 pwl(0 {vref} 370n {vref} 371n {vref+big} 434.25n {vref+big} 434.75
 rtop topsrc top 2k
 ctop top 0 0.5p
 
+* the main path decides, the secondary's input rests on vref
+vselm selm_b 0 0
+vsels sels_b 0 {vdd}
 xbias pda vbn vdda 0 sar_bias
-xcomp vref top clk cen rst q vbn pda vdda 0 sar_comp
+xcomp vref top vref vref vref clk cen rst selm_b sels_b q vbn pda vdda 0 sar_comp
 cq q 0 10f
 
 * kickback copy, its inn floating on 106 fF (two units at D1)
@@ -45,7 +48,7 @@ rkrst krstsrc krst 50
 xkrst ktop krst klev vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 ckick ktop 0 106f
 xbiask pda vbnk vdda 0 sar_bias
-xkick vref ktop clk cen rst qk vbnk pda vdda 0 sar_comp
+xkick vref ktop vref vref vref clk cen rst selm_b sels_b qk vbnk pda vdda 0 sar_comp
 cqk qk 0 10f
 
 .tran 20p 530n

@@ -1,4 +1,4 @@
-* comp_noise: sar_comp preamp input noise (an estimate from .noise), its current and the capacitance on inn
+* comp_noise: sar_comp preamp input noise (an estimate from .noise), its current and the capacitance on each top
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/sar_bias.spice
 .include spice/sar_comp.spice
@@ -12,9 +12,11 @@ vcomp vdda vdda_comp 0
 vref_src refsrc 0 {vref}
 rref refsrc vref 10
 
-* inn from its own copy of vref, clk and cen held low so the latch stays in reset
-vinn innsrc 0 dc {vref} ac 1
-rinn innsrc inn 10
+* each top input from its own copy of vref, clk and cen held low so the latch stays in reset
+vinm inmsrc 0 dc {vref} ac 1
+rinm inmsrc inm 10
+vins inssrc 0 dc {vref} ac 0
+rins inssrc ins 10
 vlow low 0 0
 rclk low clk 50
 rcen low cen 50
@@ -23,7 +25,10 @@ rpda low pda 50
 rrst low rst 50
 
 xbias pda vbn vdda_bias 0 sar_bias
-xcomp vref inn clk cen rst q vbn pda vdda_comp 0 sar_comp
+* the main path on the latch
+vselm selm_b 0 0
+vsels sels_b 0 {vdd}
+xcomp vref inm vref ins vref clk cen rst selm_b sels_b q vbn pda vdda_comp 0 sar_comp
 cq q 0 10f
 
 .control
@@ -32,21 +37,30 @@ op
 let preamp_ua = i(vcomp)*1e6
 set preamp_ua = $&preamp_ua
 
-* gain at 1 kHz and capacitance on inn at 10 MHz
+* gain at 1 kHz and capacitance on each top at 10 MHz
 ac lin 1 1k 1k
-let gain_lf = mag(v(xcomp.pop) - v(xcomp.pon))
+let gain_lf = mag(v(xcomp.popm) - v(xcomp.ponm))
 set gain_lf = $&gain_lf
 ac lin 1 10meg 10meg
-let cin_ff = imag(-i(vinn)/v(inn))/(2*pi*frequency)*1e15
-set cin_ff = $&cin_ff
+let cin_m = imag(-i(vinm)/v(inm))/(2*pi*frequency)*1e15
+set cin_m = $&cin_m
+alter vinm ac = 0
+alter vins ac = 1
+ac lin 1 10meg 10meg
+let cin_s = imag(-i(vins)/v(ins))/(2*pi*frequency)*1e15
+set cin_s = $&cin_s
+alter vins ac = 0
+alter vinm ac = 1
 
 * Output noise is integrated from 1 kHz, below which 1/f noise acts as offset drift, to 10 GHz, far past the
 * preamp pole, and referred to inn by the low-frequency gain. The latch adds little after that gain.
-noise v(xcomp.pop, xcomp.pon) vinn dec 20 1k 10g
+noise v(xcomp.popm, xcomp.ponm) vinm dec 20 1k 10g
 let noise_uv = onoise_total/$gain_lf*1e6
 let preamp_ua = $preamp_ua
-let cin_ff = $cin_ff
+let cin_m_ff = $cin_m
+let cin_s_ff = $cin_s
+let cin_ff = max(cin_m_ff, cin_s_ff)
 let gain = $gain_lf
-print preamp_ua cin_ff noise_uv gain
+print preamp_ua cin_m_ff cin_s_ff cin_ff noise_uv gain
 .endc
 .end

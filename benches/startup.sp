@@ -1,4 +1,4 @@
-* startup: sar_bias start-up from power-down, loaded by the sar_comp preamp tail
+* startup: sar_bias start-up from power-down, loaded by the sar_comp preamp tails
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/sar_bias.spice
 .include spice/sar_comp.spice
@@ -21,9 +21,9 @@ rcen low cen 50
 vhigh high 0 {dvdd}
 rrst high rst 50
 
-* clk and cen low, so the comparator draws only its preamp tail; rst high as in tracking
+* clk and cen low, so the comparator draws only its preamp tails; rst high as in tracking
 xbias pda vbn vdda_bias 0 sar_bias
-xcomp vref vref clk cen rst q vbn pda vdda_comp 0 sar_comp
+xcomp vref vref vref vref vref clk cen rst low high q vbn pda vdda_comp 0 sar_comp
 cq q 0 10f
 
 * Gear integration: trapezoidal steps make the supply current ring by 10% from step to step

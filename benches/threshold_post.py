@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Decision thresholds of a threshold run, from the residue on top at every strobe."""
+"""Decision thresholds and transitions of a threshold run, from the residues on tm and ts at every strobe."""
+import math
 import os
+import re
 import sys
 
-from convert_post import (RunError, column, falling_edges, read_codes, read_inputs, read_supply, read_table,
-                          rising_edges, value_at)
+from convert_post import (RunError, column, falling_edges, read_codes, read_supply, read_table, rising_edges,
+                          value_at)
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import search  # noqa: E402
@@ -14,8 +16,12 @@ LSB = VREF / 256
 NEAR_LSB = 1.0          # thresholds are read where the tested node lies this close to the input
 FIT_SPAN_LSB = 8.0      # a step's attenuation is fitted where its residues span this much
 FIT_LIMIT_LSB = 40.0    # residues beyond this are left out of the fit, where the top-side junctions bend it
-READ_BEFORE_S = 0.1e-9  # residue read just ahead of the latch clock, before its kick reaches top
+READ_BEFORE_S = 0.1e-9  # residue read just ahead of the latch clock, before its kick reaches tm and ts
 Q_AFTER_S = 6e-9        # q read once the latch has decided, well before the next rising edge
+REACH_LSB = 8.5         # a transition is read only from a conversion whose input lies this close to it
+WRONG_CODE_LSB = 99.0   # transition_error_lsb when any code is wrong, past every limit
+
+TRANSITIONS = tuple(sorted({8, 127, 128, 129, 248, *range(16, 256, 16)}))
 
 
 def strobes_by_conversion(table, supply):
@@ -35,14 +41,19 @@ def strobes_by_conversion(table, supply):
 
 
 def read_decisions(table, supply, instants):
-    """(residue in V, q) at each strobe of one conversion."""
+    """({"tm", "ts", "joined": residue} in V, q) at each strobe of one conversion.
+
+    Each top is read against its own preamp's reference sample capacitor, tm against ref, ts against refs."""
     time = column(table, "time")
-    top, ref, q = column(table, "top"), column(table, "ref"), column(table, "q")
+    q = column(table, "q")
+    pairs = {"tm": (column(table, "tm"), column(table, "ref")), "ts": (column(table, "ts"), column(table, "refs"))}
     decisions = []
     for instant in instants:
         reading = instant - READ_BEFORE_S
-        residue = value_at(time, top, reading) - value_at(time, ref, reading)
-        decisions.append((residue, int(value_at(time, q, instant + Q_AFTER_S) > supply / 2)))
+        residues = {node: value_at(time, top, reading) - value_at(time, ref, reading)
+                    for node, (top, ref) in pairs.items()}
+        residues["joined"] = (residues["tm"] + residues["ts"]) / 2
+        decisions.append((residues, int(value_at(time, q, instant + Q_AFTER_S) > supply / 2)))
     return decisions
 
 
@@ -56,10 +67,10 @@ def replay(vin_lsb, decisions, code):
 
     def compare(index, half, high, units):
         try:
-            residue, q = next(observed)
+            residues, q = next(observed)
         except StopIteration:
             raise RunError(f"input {vin_lsb}: the search asks for more decisions than were strobed") from None
-        points.append((index, 256 * high / units - vin_lsb, residue))
+        points.append((index, 256 * high / units - vin_lsb, residues[comparator_input(index)]))
         return q
 
     result = search.convert(compare)
@@ -110,6 +121,16 @@ def half_of(index):
     return "secondary" if index % 2 == 1 and 3 <= index <= 11 else "main"
 
 
+def comparator_input(index):
+    """The top that decision D(index) is read on.
+
+    At D13 the latch takes the sum of both preamps, so the residue is the mean of the two tops, which is
+    the joined level whether or not the join has settled (the halves are equal within 0.5%)."""
+    if index == 13:
+        return "joined"
+    return "ts" if half_of(index) == "secondary" else "tm"
+
+
 def units_of(index):
     """Units joined on the comparator node at decision D(index)."""
     if index == 13:
@@ -137,24 +158,95 @@ def spread(errors):
     return offset, worst[0], worst[2] - offset
 
 
+def transition_errors(conversions, gains):
+    """Error in LSB of every transition, from the last decision that tests its node.
+
+    The conversion whose input lies nearest the transition serves; of two equally near, the earlier.
+    Returns (transition, input, index, x, error) rows and the transitions that no decision tests.
+    """
+    chosen = {}
+    for vin, _, points in conversions:
+        last = {round(vin + x): (index, x, residue) for index, x, residue in points}
+        for transition in TRANSITIONS:
+            if transition not in last or abs(transition - vin) > REACH_LSB:
+                continue
+            if transition not in chosen or abs(transition - vin) < abs(transition - chosen[transition][0]):
+                chosen[transition] = (vin, *last[transition])
+    rows = []
+    for transition in sorted(chosen):
+        vin, index, x, residue = chosen[transition]
+        rows.append((transition, vin, index, x, residue / (gains[index] * LSB) - x))
+    return rows, [transition for transition in TRANSITIONS if transition not in chosen]
+
+
+def code_centred(conversions):
+    """The conversions whose input is a code centre, k + 0.5 LSB.
+
+    Only these serve the transitions: a code centre has its ideal code with half an LSB on either side, as
+    the transition row allows, while a quarter-LSB input would turn a transition 0.3 LSB off into a wrong
+    code."""
+    return [conversion for conversion in conversions if abs(conversion[0] % 1 - 0.5) < 1e-6]
+
+
+def wrong_codes(conversions):
+    """(input, code, ideal code) of every conversion whose code is not the floor of its input."""
+    return [(vin, code, math.floor(vin)) for vin, code, _ in conversions if code != math.floor(vin)]
+
+
+def read_levels(deck, prefix):
+    """Inputs in LSB from the deck's .param <prefix>1..<prefix>N, in order, each inside the range."""
+    if not os.path.exists(deck):
+        raise RunError(f"{deck}: missing")
+    found = {}
+    with open(deck) as handle:
+        for line in handle:
+            if line.lower().startswith(".param"):
+                for number, value in re.findall(rf"\b{prefix}(\d+)\s*=\s*([0-9.eE+-]+)", line):
+                    try:
+                        found[int(number)] = float(value)
+                    except ValueError:
+                        raise RunError(f"{deck}: {prefix}{number} = {value} is no number") from None
+    if not found:
+        raise RunError(f"{deck}: no .param {prefix}1..{prefix}N")
+    order = sorted(found)
+    if order != list(range(1, len(order) + 1)):
+        raise RunError(f"{deck}: {prefix}1..{prefix}N are not numbered 1..{len(order)}")
+    outside = [f"{prefix}{number}" for number in order if not 0 < found[number] < 256]
+    if outside:
+        raise RunError(f"{deck}: {', '.join(outside)} outside 0 to 256 LSB")
+    return [found[number] for number in order]
+
+
+def read_run(path, inputs, supply):
+    """(input, code, replayed points) of every conversion of one run."""
+    table = read_table(path)
+    codes = [code for _, code in read_codes(table, supply)]
+    groups = strobes_by_conversion(table, supply)
+    if len(codes) != len(inputs) or len(groups) < len(inputs):
+        raise RunError(f"{path}: {len(codes)} codes and {len(groups)} conversions for {len(inputs)} inputs")
+    return [(vin, code, replay(vin, read_decisions(table, supply, instants), code))
+            for vin, instants, code in zip(inputs, groups, codes)]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
         deck = os.path.join(folder, "run.sp")
-        inputs = read_inputs(deck)
         supply = read_supply(deck)
-        table = read_table(os.path.join(folder, "threshold.dat"))
-        codes = [code for _, code in read_codes(table, supply)]
-        groups = strobes_by_conversion(table, supply)
-        if len(codes) != len(inputs) or len(groups) < len(inputs):
-            raise RunError(f"{len(codes)} codes and {len(groups)} conversions for {len(inputs)} inputs")
-        points = []
-        for vin, instants, code in zip(inputs, groups, codes):
-            points += replay(vin, read_decisions(table, supply, instants), code)
-        gains = attenuations(points)
-        errors = thresholds(points, gains)
+        first = read_run(os.path.join(folder, "threshold.dat"), read_levels(deck, "in"), supply)
+        second = read_run(os.path.join(folder, "transition.dat"), read_levels(deck, "tr"), supply)
+        conversions = first + second
+        gains = attenuations([point for _, _, points in conversions for point in points])
+        errors = thresholds([point for _, _, points in first for point in points], gains)
         offset, worst, departure = spread(errors)
+        centred = code_centred(conversions)
+        if not centred:
+            raise RunError("no conversion at a code centre serves the transitions")
+        rows, untested = transition_errors(centred, gains)
+        wrong = wrong_codes(centred)
+        if untested and not wrong:
+            raise RunError("no decision tests transition " + ", ".join(str(transition) for transition in untested))
     except RunError as error_text:
         print(f"threshold_post: {error_text}", file=sys.stderr)
         return 1
@@ -164,6 +256,22 @@ def main(argv=None):
     print(f"thr_offset_lsb = {offset:.4f}")
     print(f"largest departure from the common offset at D{worst}")
     print(f"thr_spread_lsb = {abs(departure):.4f}")
+
+    for transition, vin, index, x, error in rows:
+        print(f"transition {transition}: D{index} on {comparator_input(index)}, input {vin:.2f} LSB, "
+              f"node {x:+.2f} LSB from the input, error {error:+.3f} LSB")
+    departures = []
+    if rows:
+        common, far, departure = spread([(transition, x, error) for transition, _, _, x, error in rows])
+        departures.append(abs(departure))
+        print(f"transitions' common offset {common:+.4f} LSB, largest departure at transition {far}")
+    for transition in untested:
+        print(f"transition {transition}: no decision tests it")
+    for vin, code, ideal in wrong:
+        print(f"input {vin:.2f} LSB gives code {code}, ideal {ideal}")
+    if wrong:
+        departures.append(WRONG_CODE_LSB)
+    print(f"transition_error_lsb = {max(departures):.4f}")
     return 0
 
 

@@ -10,6 +10,11 @@ Two changes came after the review and have had no review of their own: the compa
 which gave ``sar_comp`` the port ``rst`` (the fix of C4 below), and the bridges' clock-to-output of 3.9 ns in
 place of the plan's 2.5 ns, taken from the routed controller (R2 below).
 
+Cases D1 and D2 come from runs of the built converter, and E1 to E5 from a reading of the plan for the fourth
+corner (ff_low), the new top side and the drawn blocks, against the netlists, notes and records. The top side
+that answers D2 and E2 (one comparator input and one reference capacitor for each array, a join for D13) is
+described in the design notes, Top side.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 9 28 23
@@ -106,7 +111,7 @@ place of the plan's 2.5 ns, taken from the routed controller (R2 below).
      - serious
      - q is captured in one flip-flop that selects one of two next states computed the cycle before.
      - Controller bench (random q streams against the search model); the ``flow`` bench, which times q at its
-       latest arrival at ss (strobe plus decision, 25.9 ns after the rising edge) through the routed
+       latest arrival at ss (strobe plus decision, 26.0 ns after the rising edge) through the routed
        controller (``flow_setup`` row).
    * - C3
      - A bias that never starts passes start-up (final value is leakage), wake (every code equal) and convert
@@ -126,3 +131,65 @@ place of the plan's 2.5 ns, taken from the routed controller (R2 below).
      - ``model`` bench at tt, ss and ff (``missing_codes`` row, trip points over five seeds printed);
        ``tests/test_model.py`` (the residue scaled by a known factor); the planted fault
        ``comp_offset_storage_shorted`` must fail ``missing_codes``; ``comp_offset`` row (five samples at tt).
+   * - D1
+     - At ff, 1.62 V and 85 C the off lvt switches on a top that sits 0.03 V under their gates (``tm`` after D1
+       with the input near 0 V, ``ts`` at its first preset) leak enough to flip the next decision on that top:
+       code 63 went missing and transitions 16 and 32 sat more than 1.25 LSB low.
+     - serious
+     - Not fixed. A top loses 32.1 LSB (``tm``) and 34.3 LSB (``ts``) over a 62.5 ns hold at ff_low against a
+       0.05 LSB aim. Standard-Vt switches on the tops stop the leakage (0.007 and 0.014 LSB) but leave the
+       junctions unsettled (the array's own threshold error 79.5 LSB at tt); the way out is a top common mode
+       well below vref, which needs a second reference level and a PMOS-input comparator (design notes, Top
+       side, "Leakage of the tops at ff_low"). The case stays open in ``signoff/pending``.
+     - The ff_low corner's rows of ``signoff/gist_sar.toml`` (``thresholds``, ``transitions``); the loss of each
+       top over its longest hold, ``signoff sim benches/records.toml top_leak --corner ff_low``
+       (``doc/runs/top_leak.md``).
+   * - D2
+     - Transition 128 sat about 0.6 LSB high at ff: the D3 re-check, the secondary's first meeting with
+       ``top``, and the charge ``top`` carried between the arrays moved the re-checks against the main
+       decisions.
+     - serious
+     - Each array keeps its own comparator input and reference capacitor, so no capacitance moves between the
+       arrays and no top meets the comparator at a new level; the arrays join only at D13.
+     - ``thresholds`` and ``transitions`` rows at every corner; the estimate of every decision's error in the
+       design notes (Top side); transition 128 reads within 0.2 LSB of the others at tt, ss and ff.
+   * - E1
+     - A transition read from the D13 residue cannot see D1 or D2, because D13 tests only odd nodes and one
+       conversion a quarter LSB away shows at most 0.25 LSB.
+     - serious
+     - Each transition is read at the last decision that tests its node, through that step's attenuation, from
+       conversions at code centres; a wrong code fails the figure outright.
+     - ``tests/test_threshold_post.py``: a re-checked multiple of 8 (transition 64, read through the D5
+       re-check) 0.6 LSB off in either sign gives 0.57 LSB, and a code of 127 for 128.5 LSB fails the figure;
+       the ``transitions`` row.
+   * - E2
+     - Transition 128 is settled by the D3 re-check, the secondary's first meeting with ``top`` after a reset,
+       not by the carry, so an estimate of the carry alone misses it.
+     - serious
+     - The estimate covers every first connection, reset, switch charge and the carry, for the new structure
+       in which none of them is left but the array's own and the D13 join.
+     - Design notes, Top side (the estimate table); ``thresholds`` and ``transitions`` rows.
+   * - E3
+     - A comparator input per array breaks D13 unless the tops can still join, and drawing the comparator after
+       the structure can undo a met row.
+     - serious
+     - ``xstm`` and ``xsts`` join ``tm`` and ``ts`` through ``top`` at D13, and the latch takes both preamps
+       with their own stored offsets there. The comparator is drawn (``tools/draw_comp.py``,
+       ``signoff/sar_comp.toml``); its first extraction decided wrong after a change of path and is not yet in
+       the whole converter (``signoff/pending``).
+     - Codes 0 and 255 and the transitions at 127 to 129 through the D13 join: the ``transitions`` row (127.5
+       and 128.5 LSB), ``convert`` at every corner; ``sar_comp`` sign-off.
+   * - E4
+     - The CPU budget was set in wall time on 8 cores, while a later machine may have 2 cores and CI stops at
+       120 minutes.
+     - serious
+     - At most 120 CPU-minutes for the whole ``.ci/run``, each bench's CPU recorded, whole-converter runs of
+       at most 5 simulated us, the transitions from the threshold run plus one more run of 4.55 us a corner.
+     - The README's sign-off time table (CPU of every bench and of the whole ``.ci/run``).
+   * - E5
+     - Leakage was budgeted per device, while a top has up to eight off switches leaking alike, and gates
+       driven above vdda are no way out at ff where vdda is already the oxide limit.
+     - serious
+     - The budget is 0.05 LSB a top for all its off switches together at the highest level it reaches at
+       ff_low; no gate goes above vdda and no switch on a top grew. Not met (D1).
+     - ``top_leak`` at ff_low (``doc/runs/top_leak.md``); the ff_low rows.

@@ -28,7 +28,7 @@ class ArrayNetlist:
 
     @property
     def tops(self):
-        """Every net that holds the top plate of a unit, and the comparator node."""
+        """Every net that holds the top plate of a unit, and the join node top."""
         found = sorted({top for top, _ in self.units if top != GROUND})
         if "top" not in found:
             found.append("top")

@@ -15,6 +15,7 @@ SPINIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "li
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 AC_HZ = 1e6
 UNIT_DECK_COUNT = 16
+TRIP_POINT_GRID = 0.3125e-3           # comp_offset.sp reads a trip point on this grid
 
 
 class BlockError(Exception):
@@ -111,22 +112,28 @@ def unit_capacitors(corner, seeds, size):
 # comparator
 
 def comparator_offsets(corner, seeds, mismatch=True):
-    values = []
+    """Trip point (V) of the main and the secondary path for each seed, one row a seed."""
+    rows = []
     for seed in seeds:
         deck = render("comp_offset.sp", SEED=seed, HEADER=corner.header, MISMATCH=int(mismatch))
         text = simulate(corner, f"comp_offset_seed{seed}" if mismatch else "comp_offset_nominal", deck)
-        values.append(printed(text, "offset_mv") * 1e-3)
-    if mismatch and len(values) > 1 and len(set(values)) == 1:
-        raise BlockError("comp_offset: every seed gave the same trip point")
-    return np.array(values)
+        rows.append([printed(text, "offset_m_mv") * 1e-3, printed(text, "offset_s_mv") * 1e-3])
+    values = np.array(rows)
+    if mismatch and len(rows) > 1 and any(np.ptp(values[:, path]) < TRIP_POINT_GRID / 2 for path in (0, 1)):
+        raise BlockError("comp_offset: every seed gave the same trip point on one path, so its spread is below "
+                         "the deck's grid")
+    return values
 
 
 def comparator_noise(corner):
-    """Input-referred noise (V rms, an estimate from .noise) and input capacitance (F)."""
+    """Input-referred noise of one preamp (V rms, an estimate from .noise) and the input capacitance on
+    tm, ts, ref and refs (F)."""
     text = simulate(corner, "comp_noise", render("comp_noise.sp", HEADER=corner.header))
-    noise, cin = printed(text, "noise_uv") * 1e-6, printed(text, "cin_ff") * 1e-15
-    if noise <= 0 or cin <= 0:
-        raise BlockError(f"comp_noise: noise {noise} V, capacitance {cin} F")
+    noise = printed(text, "noise_uv") * 1e-6
+    cin = {net: printed(text, f"cin_{name}_ff") * 1e-15
+           for net, name in (("tm", "m"), ("ts", "s"), ("ref", "rm"), ("refs", "rs"))}
+    if noise <= 0 or min(cin.values()) <= 0:
+        raise BlockError(f"comp_noise: noise {noise} V, capacitances {cin} F")
     return noise, cin
 
 
@@ -178,7 +185,7 @@ def array_capacitances(corner, parsed):
 
 
 def array_steps(corner):
-    """Residue on top at each strobe of the array's own path, for its two inputs: {cycle: (r1, r2)}."""
+    """Residue on the compared top at each strobe of the array's own path, for its two inputs: {cycle: (r1, r2)}."""
     deck = render("array_steps.sp", HEADER=corner.header, NETLIST=corner.netlist)
     text = simulate(corner, "array_steps", deck)
     found = re.findall(rf"^cycle ({NUMBER}): residue1 ({NUMBER}) residue2 ({NUMBER}) strobe ({NUMBER}) ns",

@@ -6,7 +6,10 @@ the charge of each group of joined nets is conserved, so after an event the volt
     (S' K S) Vc = S' Q + S' G P - S' K E Vf
 
 with K the top nets' capacitance matrix, G their capacitance to the plates P, S the membership of each net
-in a joined group, and E the nets held at a forced voltage Vf (a reset). The comparator compares top with ref.
+in a joined group, and E the nets held at a forced voltage Vf (a reset). Each array's top carries its own
+preamp, each against its own reference sample: main decisions compare tm with ref, re-checks ts with refs, and
+D13 the two tops, joined through the join node top, with the mean of ref and refs. The join node is held at
+vref in every other cycle.
 """
 from dataclasses import dataclass, field, replace
 
@@ -18,7 +21,8 @@ BOLTZMANN = 1.380649e-23
 MAIN_GATES = {k: f"jm{k}_b" for k in range(2, 8)}
 SECONDARY_GATES = {k: f"js{k}_b" for k in range(2, 7)}
 ON_MAIN, ON_SECONDARY, ON_BOTH = 0, 1, 2
-TOP_GATES = {ON_MAIN: ("stm_b",), ON_SECONDARY: ("sts_b",), ON_BOTH: ("stm_b", "sts_b")}
+JOIN_GATES = ("stm_b", "sts_b")
+PATHS = {ON_MAIN: ("tm", ("ref",)), ON_SECONDARY: ("ts", ("refs",)), ON_BOTH: ("tm", ("ref", "refs"))}
 
 
 @dataclass
@@ -34,7 +38,7 @@ class Array:
 
     def __post_init__(self):
         self.index = {net: i for i, net in enumerate(self.tops)}
-        for net in ("top", "ref"):
+        for net in ("tm", "ts", "top", "ref", "refs"):
             if net not in self.index:
                 raise ValueError(f"the array has no net {net}")
         count = len(self.tops)
@@ -80,10 +84,19 @@ class Array:
 class Settings:
     vref: float = 1.2
     temp_c: float = 27.0
-    offset: float = 0.0               # comparator trip point (top - ref at which q changes), V
-    noise: float = 0.0                # comparator input noise, V rms
+    offset_main: float = 0.0          # main path's trip point (tm - ref at which q changes), V
+    offset_secondary: float = 0.0     # secondary path's trip point (ts - refs at which q changes), V
+    noise: float = 0.0                # input noise of one preamp, V rms
     kt_c: bool = False                # sampled kT/C charge on every group that leaves a reset
     shift_lsb: dict = field(default_factory=dict)   # systematic threshold error of each decision, LSB
+
+    def trip_point(self, place):
+        """Trip point of each row's path; at D13 the latch sees the sum of both preamps, so their mean."""
+        both = (self.offset_main + self.offset_secondary) / 2
+        return np.choose(place, (self.offset_main, self.offset_secondary, both))
+
+    def noise_at(self, place):
+        return np.where(place == ON_BOTH, self.noise / np.sqrt(2), self.noise)
 
 
 class Engine:
@@ -97,7 +110,11 @@ class Engine:
         self.count = len(self.vin)
         self.matrix = array.matrix
         self.top = array.index["top"]
-        self.ref = array.index["ref"]
+        self.compared = np.array([array.index[PATHS[where][0]] for where in (ON_MAIN, ON_SECONDARY, ON_BOTH)])
+        self.against = np.zeros((3, len(array.tops)))
+        for where, (_, references) in PATHS.items():
+            for net in references:
+                self.against[where, array.index[net]] = 1 / len(references)
         self.kt = BOLTZMANN * (settings.temp_c + 273.15)
         self.voltage = np.full((self.count, len(array.tops)), settings.vref)
         self.drive = np.outer(self.vin, array.to_plate.sum(axis=1))
@@ -107,6 +124,7 @@ class Engine:
         self.attenuation = {}
         self.nodes = {}
         self.places = {}
+        self.decisions = {}
         self.levels = np.zeros((self.count, GROUPS), dtype=int)
         self.energy = np.zeros(self.count)
 
@@ -141,11 +159,11 @@ class Engine:
         return groups
 
     def sample(self, levels):
-        """Resets open with the plates on vin and top on the main, the plates park low, then take levels."""
+        """Resets open with the plates on vin and top held at vref, the plates park low, then take levels."""
         self.voltage[:] = self.settings.vref
         rows = np.arange(self.count)
         low = np.zeros((self.count, len(self.array.tops)))
-        self._settle(rows, TOP_GATES[ON_MAIN], low, fresh=range(len(self.array.tops)))
+        self._settle(rows, (), low, forced=(self.top,), fresh=range(len(self.array.tops)))
         self.drive = low
         self.levels = np.zeros_like(levels)
         self.place[:] = ON_MAIN
@@ -157,30 +175,27 @@ class Engine:
         return plates * self.array.to_plate.sum(axis=0) - self.voltage @ self.array.to_plate
 
     def step(self, junctions, place, levels):
-        """One cycle: junction switches close, top moves (through a reset of top) and the plates take levels.
+        """One cycle: junction switches close, the plates take levels, and at D13 the join closes.
 
-        The energy drawn from vref is vref times the charge that flows into the plates that are on vref at
-        the end of the cycle."""
+        place is each row's comparator path. The energy drawn from vref is vref times the charge that flows
+        into the plates that are on vref at the end of the cycle."""
         before = self.plate_charge(self.levels)
         place = np.broadcast_to(place, (self.count,))
         drive = self.settings.vref * levels @ self.array.to_plate.T
-        moving = np.nonzero((self.place != place) & (place != ON_BOTH))[0]
-        if len(moving):
-            # the old switch opens and nrst holds top at vref, on the old junctions and plates
-            self._settle(moving, self.junctions, self.drive, forced=(self.top,))
-        for where in (ON_MAIN, ON_SECONDARY, ON_BOTH):
-            rows = np.nonzero(place == where)[0]
-            if len(rows):
-                noisy = (self.top,) if np.any(np.isin(rows, moving)) else ()
-                if noisy:
-                    # nrst opens on the moving rows only
-                    moved = rows[np.isin(rows, moving)]
-                    still = rows[~np.isin(rows, moving)]
-                    self._settle(moved, tuple(junctions) + TOP_GATES[where], drive, noisy_nets=noisy)
-                    if len(still):
-                        self._settle(still, tuple(junctions) + TOP_GATES[where], drive)
-                else:
-                    self._settle(rows, tuple(junctions) + TOP_GATES[where], drive)
+        joined = place == ON_BOTH
+        apart = np.nonzero(~joined)[0]
+        if len(apart):
+            self._settle(apart, tuple(junctions), drive, forced=(self.top,))
+
+        # top leaves its reset with the charge it held at vref beside the old plates
+        gates = tuple(junctions) + JOIN_GATES
+        joining = np.nonzero(joined & (self.place != ON_BOTH))[0]
+        staying = np.nonzero(joined & (self.place == ON_BOTH))[0]
+        if len(joining):
+            self._settle(joining, gates, drive, noisy_nets=(self.top,))
+        if len(staying):
+            self._settle(staying, gates, drive)
+
         self.drive = drive
         self.place = place.copy()
         self.junctions = tuple(junctions)
@@ -189,20 +204,21 @@ class Engine:
         self.levels = levels.copy()
 
     def chain_attenuation(self, place):
-        """Residue on top per volt on the plates of the chain that holds it, for each row."""
+        """Residue on the compared top per volt on the plates of the chain that holds it, for each row."""
         result = np.zeros(self.count)
         for where in (ON_MAIN, ON_SECONDARY, ON_BOTH):
             rows = place == where
             if not np.any(rows):
                 continue
-            gates = tuple(self.junctions) + TOP_GATES[where]
-            group = next(g for g in self.array.groups(gates) if self.top in g)
+            gates = tuple(self.junctions) + (JOIN_GATES if where == ON_BOTH else ())
+            group = next(g for g in self.array.groups(gates) if self.compared[where] in g)
             result[rows] = self.array.to_plate[group].sum() / self.matrix[np.ix_(group, group)].sum()
         return result
 
     def decide(self, index, forced=None, node=None):
         """q of every row; node (in LSB) is only recorded, for threshold errors."""
-        residue = self.voltage[:, self.top] - self.voltage[:, self.ref]
+        rows = np.arange(self.count)
+        residue = self.voltage[rows, self.compared[self.place]] - (self.voltage * self.against[self.place]).sum(axis=1)
         gain = self.chain_attenuation(self.place)
         self.residues[index] = residue.copy()
         self.attenuation[index] = gain
@@ -210,12 +226,15 @@ class Engine:
         if node is not None:
             self.nodes[index] = np.broadcast_to(node, (self.count,)).copy()
         if forced is not None:
-            return np.broadcast_to(np.asarray(forced, dtype=int), (self.count,)).copy()
-        lsb = self.settings.vref / 256
-        seen = residue + gain * self.settings.shift_lsb.get(index, 0.0) * lsb
-        if self.settings.noise:
-            seen = seen - self.settings.noise * self.rng.standard_normal(self.count)
-        return (seen < self.settings.offset).astype(int)
+            q = np.broadcast_to(np.asarray(forced, dtype=int), (self.count,)).copy()
+        else:
+            lsb = self.settings.vref / 256
+            seen = residue + gain * self.settings.shift_lsb.get(index, 0.0) * lsb
+            if self.settings.noise:
+                seen = seen - self.settings.noise_at(self.place) * self.rng.standard_normal(self.count)
+            q = (seen < self.settings.trip_point(self.place)).astype(int)
+        self.decisions[index] = q
+        return q
 
 
 def set_section(levels, base, units, high):
@@ -256,7 +275,7 @@ def redundant(engine, forced=None):
     secondary_high = np.zeros(count, dtype=int)
     secondary_joined = []
     for j in range(1, 6):
-        # D(2j+1): S_j joins and top re-checks node j where m_(j+1) toggled
+        # D(2j+1): S_j joins and ts re-checks node j where m_(j+1) toggled
         node[j + 2] = node[j + 1] + (2 * bit[j + 1] - 1) * (64 >> j)
         target = node[j] >> (7 - j)
         set_section(levels, SECONDARY_BASE[j - 1], SECONDARY_UNITS[j - 1], target - secondary_high)
@@ -294,7 +313,7 @@ def redundant(engine, forced=None):
 
 
 def plain(engine):
-    """Plain junction-splitting search on the same array: the main alone, then the whole secondary at D8."""
+    """Plain junction-splitting search on the same array: the main alone, then both tops joined at D8."""
     count = engine.count
     levels = np.zeros((count, GROUPS), dtype=int)
     node = np.full(count, 128)
@@ -326,10 +345,13 @@ def convert(array, vin, settings, search=redundant, rng=None):
     return search(Engine(array, vin, settings, rng))
 
 
-def ideal_array(unit=50e-15, ctop=0.0, stray=1e-21):
-    """An array of exact units with no parasitics but a chosen capacitance on top."""
+def ideal_array(unit=50e-15, load=0.0, join=0.0, stray=1e-21):
+    """An array of exact units with no parasitics but a chosen load on tm and on ts each, and on the join node.
+
+    ref and refs are two units each to ground."""
     from search import GROUPS as count
-    tops = ["tm"] + [f"tm{k}" for k in range(2, 8)] + ["ts"] + [f"ts{k}" for k in range(2, 7)] + ["top", "ref"]
+    tops = (["tm"] + [f"tm{k}" for k in range(2, 8)] + ["ts"] + [f"ts{k}" for k in range(2, 7)]
+            + ["top", "ref", "refs"])
     units = np.zeros((len(tops), count))
     for section, base in enumerate(MAIN_BASE):
         size = MAIN_UNITS[section]
@@ -342,8 +364,11 @@ def ideal_array(unit=50e-15, ctop=0.0, stray=1e-21):
         for offset in range(width + 1):
             units[7 + section, base + offset] = size >> (offset + 1) if offset < width else 1
     total = units.sum(axis=1) * unit + stray
-    total[tops.index("top")] += ctop
-    total[tops.index("ref")] += 4 * unit
+    total[tops.index("tm")] += load
+    total[tops.index("ts")] += load
+    total[tops.index("top")] += join
+    total[tops.index("ref")] += 2 * unit
+    total[tops.index("refs")] += 2 * unit
     switches = {gate: ("tm", f"tm{k}") for k, gate in MAIN_GATES.items()}
     switches.update({gate: ("ts", f"ts{k}") for k, gate in SECONDARY_GATES.items()})
     switches.update({"stm_b": ("tm", "top"), "sts_b": ("ts", "top"), "nrst_b": ("top", "vref")})

@@ -13,8 +13,10 @@ import array_netlist
 UNIT_SEEDS = (11, 12, 13)
 OFFSET_SEEDS = (21, 22, 23, 24, 25)
 TOP_LEVEL = os.path.join(blocks.ROOT, "spice", "gist_sar.spice")
+COMPARATOR_NETS = ("tm", "ts", "ref", "refs")
 
-# the array's own threshold path (model/decks/array_steps.sp): decision, cycle, node, and the q it takes
+# the array's own threshold path (model/decks/array_steps.sp): decision, cycle, node, and the q it takes;
+# the residue is read on tm against ref, and on ts against refs at the D3 re-check
 STEP_PATH = ((1, 3, 0.5, 0), (2, 4, 0.25, 1), (3, 5, 0.5, 0), (4, 6, 0.375, 1),
              (6, 8, 0.4375, 1), (8, 10, 0.46875, 1), (10, 12, 0.484375, 1), (12, 14, 0.4921875, 1))
 STEP_INPUTS = (0.595, 0.52)
@@ -35,35 +37,58 @@ class Parameters:
     array: object
     unit_cap: float
     unit_sigma: float
-    offsets: np.ndarray
+    offsets: np.ndarray               # trip points, one row a seed: main path, secondary path
     noise: float
-    cin: float
+    cin: dict
     wire: dict
     shift_lsb: dict
     step_table: list = field(default_factory=list)
     vref: float = 1.2
     temp_c: float = 27.0
 
-    def settings(self, offset=None, noise=True, kt_c=True, shift=True):
-        return converter.Settings(vref=self.vref, temp_c=self.temp_c,
-                                  offset=self.offsets.mean() if offset is None else offset,
+    def settings(self, offsets=None, noise=True, kt_c=True, shift=True):
+        main, secondary = self.offsets.mean(axis=0) if offsets is None else offsets
+        return converter.Settings(vref=self.vref, temp_c=self.temp_c, offset_main=main, offset_secondary=secondary,
                                   noise=self.noise if noise else 0.0, kt_c=kt_c,
                                   shift_lsb=dict(self.shift_lsb) if shift else {})
 
+    def drawn_offsets(self, rng):
+        """One sample's trip points: the main path's from the seeds' spread, the secondary's as the main's
+        plus a draw of the seeds' difference between the paths."""
+        if len(self.offsets) < 2:
+            raise ParameterError("trip points of fewer than two seeds have no spread to draw from")
+        main = rng.normal(self.offsets[:, 0].mean(), self.offsets[:, 0].std(ddof=1))
+        difference = self.offsets[:, 1] - self.offsets[:, 0]
+        return main, main + rng.normal(difference.mean(), difference.std(ddof=1))
+
     def report(self):
         lines = [f"unit capacitor {self.unit_cap * 1e15:.3f} fF, mismatch sigma {self.unit_sigma * 100:.4f} % "
-                 f"({len(UNIT_SEEDS)} seeds of {blocks.UNIT_DECK_COUNT} units)",
-                 "comparator trip point over seeds (mV): " + " ".join(f"{v * 1e3:.2f}" for v in self.offsets)
-                 + f", mean {self.offsets.mean() * 1e3:.2f}, sigma {self.offsets.std(ddof=1) * 1e3:.2f}"
-                 if len(self.offsets) > 1 else f"comparator trip point {self.offsets[0] * 1e3:.3f} mV (no mismatch)",
-                 f"comparator noise {self.noise * 1e6:.0f} uV rms (an estimate from .noise), "
-                 f"input capacitance {self.cin * 1e15:.2f} fF",
-                 "wire loads from the analog top: " + (", ".join(f"{net} {cap * 1e15:.1f} fF"
-                                                                 for net, cap in self.wire.items()) or "none")]
+                 f"({len(UNIT_SEEDS)} seeds of {blocks.UNIT_DECK_COUNT} units)"]
+        if len(self.offsets) > 1:
+            columns = (("main path", self.offsets[:, 0]), ("secondary path", self.offsets[:, 1]),
+                       ("secondary less main", self.offsets[:, 1] - self.offsets[:, 0]))
+            lines.append(f"comparator trip points over {len(self.offsets)} seeds (mV):")
+            for name, values in columns:
+                lines.append(f"  {name:19s} " + " ".join(f"{v * 1e3:+6.2f}" for v in values)
+                             + f", mean {values.mean() * 1e3:+.2f}, sigma {values.std(ddof=1) * 1e3:.2f}")
+        else:
+            lines.append(f"comparator trip points {self.offsets[0, 0] * 1e3:+.3f} mV main, "
+                         f"{self.offsets[0, 1] * 1e3:+.3f} mV secondary (no mismatch)")
+        lines.append(f"comparator noise {self.noise * 1e6:.0f} uV rms a preamp, {self.noise / np.sqrt(2) * 1e6:.0f} "
+                     f"uV at D13 with both (an estimate from .noise)")
+        lines.append("comparator input capacitance: " + ", ".join(f"{net} {self.cin[net] * 1e15:.2f} fF"
+                                                                 for net in COMPARATOR_NETS))
+        lines.append("wire loads from the analog top: " + ", ".join(f"{net} {self.wire[net] * 1e15:.1f} fF"
+                                                                    for net in COMPARATOR_NETS))
         index = self.array.index
-        ctop = self.array.total[index["top"]]
-        lines.append(f"Ctop {ctop * 1e15:.2f} fF with the comparator ({ctop / self.unit_cap:.3f} Cu), "
-                     f"ref {self.array.total[index['ref']] * 1e15:.1f} fF")
+        fixed = {net: self.array.total[index[net]] - self.array.to_plate[index[net]].sum() for net in ("tm", "ts")}
+        lines.append("comparator nodes with their input devices and wires:")
+        for net in ("tm", "ts"):
+            lines.append(f"  {net:4s} {self.array.total[index[net]] * 1e15:.2f} fF, {fixed[net] * 1e15:.2f} fF of it "
+                         f"not to its plates ({fixed[net] / self.unit_cap:.3f} Cu)")
+        total = {net: self.array.total[index[net]] * 1e15 for net in ("ref", "refs", "top")}
+        lines.append(f"  ref  {total['ref']:.2f} fF, refs {total['refs']:.2f} fF; join node top {total['top']:.2f} fF, "
+                     f"held at vref but at D13")
         for net in self.array.tops:
             i = index[net]
             lines.append(f"  {net:4s} total {self.array.total[i] * 1e15:9.2f} fF, to its plates "
@@ -79,8 +104,9 @@ class Parameters:
         return lines
 
 
-def wire_loads(path=TOP_LEVEL, nets=("top", "ref")):
-    """Estimated wire capacitance from top and ref to ground in the analog top, F."""
+def wire_loads(path=TOP_LEVEL, nets=COMPARATOR_NETS):
+    """Estimated wire capacitance from each comparator input to ground in the analog top, F; every net must
+    have one."""
     loads = {}
     with open(path) as handle:
         for line in handle:
@@ -90,6 +116,9 @@ def wire_loads(path=TOP_LEVEL, nets=("top", "ref")):
                 if not match:
                     raise ParameterError(f"{path}: capacitance not in fF: {line.strip()}")
                 loads[words[1]] = loads.get(words[1], 0.0) + float(match.group(1)) * 1e-15
+    missing = [net for net in nets if net not in loads]
+    if missing:
+        raise ParameterError(f"{path}: no wire load on {' '.join(missing)}")
     return loads
 
 
@@ -133,7 +162,7 @@ def modelled_steps(array, vref, temp_c):
 
 
 def measure(corner, mismatch=True):
-    """Every parameter at one corner; mismatch=False takes the comparator's nominal trip point."""
+    """Every parameter at one corner; mismatch=False takes the comparator's nominal trip points."""
     parsed = array_netlist.read(corner.netlist)
     units = blocks.unit_capacitors(corner, UNIT_SEEDS, parsed.unit_size)
     unit_cap, unit_sigma = units.mean(), units.std(ddof=1) / units.mean()
@@ -142,7 +171,8 @@ def measure(corner, mismatch=True):
 
     noise, cin = blocks.comparator_noise(corner)
     wire = wire_loads()
-    array = array.loaded("top", cin + wire.get("top", 0.0)).loaded("ref", cin + wire.get("ref", 0.0))
+    for net in COMPARATOR_NETS:
+        array = array.loaded(net, cin[net] + wire[net])
 
     if mismatch:
         offsets = blocks.comparator_offsets(corner, OFFSET_SEEDS)

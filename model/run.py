@@ -25,16 +25,16 @@ def sample_rng(seed, corner, sample):
 def one_sample(parameters, rng, sine, signal_bin, vref):
     """Codes of one mismatch sample: the ramp through both searches and the noisy sine."""
     array = parameters.array.drawn(parameters.unit_sigma, rng)
-    offset = rng.normal(parameters.offsets.mean(), parameters.offsets.std(ddof=1))
+    offsets = parameters.drawn_offsets(rng)
     lsb = vref / 256
     inputs = figures.ramp()
-    quiet = parameters.settings(offset=offset, noise=False, kt_c=False)
+    quiet = parameters.settings(offsets=offsets, noise=False, kt_c=False)
     redundant = converter.convert(array, inputs * lsb, quiet)
     plain = converter.convert(array, inputs * lsb, quiet, search=converter.plain)
-    noisy = parameters.settings(offset=offset)
+    noisy = parameters.settings(offsets=offsets)
     codes = converter.convert(array, sine, noisy, rng=rng)
     return {
-        "offset": offset,
+        "offsets": offsets,
         "missing": figures.missing_codes(redundant),
         "missing_plain": figures.missing_codes(plain),
         "sndr": figures.sndr_db(codes, signal_bin),
@@ -99,8 +99,10 @@ def main(argv=None):
           f"with the redundant search, {figures_found['missing_plain_total']} with the plain search; "
           f"median SNDR {figures_found['sndr_median_db']:.2f} dB (comparator noise an estimate from .noise)")
     index, dnl, inl = save_typical(results, os.environ.get("SIGNOFF_DIR", "."), parameters.vref)
+    main, secondary = results[index]["offsets"]
     print(f"typical sample {index} (median SNDR {results[index]['sndr']:.2f} dB): DNL {dnl.min():+.2f} to "
-          f"{dnl.max():+.2f} LSB, INL {inl.min():+.2f} to {inl.max():+.2f} LSB, offset {results[index]['offset'] * 1e3:+.2f} mV")
+          f"{dnl.max():+.2f} LSB, INL {inl.min():+.2f} to {inl.max():+.2f} LSB, trip points {main * 1e3:+.2f} mV "
+          f"main, {secondary * 1e3:+.2f} mV secondary")
     for key in ("nmc_yield_pct", "nmc_yield_plain_pct", "sndr_db"):
         print(f"{key} = {figures_found[key]:.4f}")
     return 0

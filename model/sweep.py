@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Records outside sign-off: missing codes and switching energy against unit mismatch, and the Ctop sweep."""
+"""Records outside sign-off: missing codes and switching energy against unit mismatch, and the sweep of the
+fixed capacitance on the compared tops."""
 import argparse
 import os
 import sys
@@ -59,8 +60,7 @@ def mismatch_sweep(parameters, samples, seed, corner):
         for index in range(samples):
             rng = run.sample_rng(seed, corner, index)
             array = parameters.array.drawn(sigma, rng)
-            offset = rng.normal(parameters.offsets.mean(), parameters.offsets.std(ddof=1))
-            quiet = parameters.settings(offset=offset, noise=False, kt_c=False)
+            quiet = parameters.settings(offsets=parameters.drawn_offsets(rng), noise=False, kt_c=False)
             found = figures.missing_codes(converter.convert(array, inputs, quiet))
             found_plain = figures.missing_codes(converter.convert(array, inputs, quiet, search=converter.plain))
             good += not found
@@ -71,7 +71,7 @@ def mismatch_sweep(parameters, samples, seed, corner):
         lines.append(f"{scale:13d} {sigma * 100:9.3f} {100.0 * good / samples:9.1f} "
                      f"{100.0 * good_plain / samples:9.1f} {missing:8d} {missing_plain:6d} {removed}")
 
-    quiet = parameters.settings(offset=0.0, noise=False, kt_c=False, shift=False)
+    quiet = parameters.settings(offsets=(0.0, 0.0), noise=False, kt_c=False, shift=False)
     energy = {}
     for name, search in (("redundant", converter.redundant), ("plain", converter.plain)):
         engine = converter.Engine(parameters.array, centres, quiet)
@@ -120,23 +120,35 @@ def decision_errors(array, settings, vin_lsb, vref):
     return code, rows
 
 
-def ctop_sweep(parameters):
-    """Transitions 64 and 192 and every decision's threshold error against Ctop, right and with D2 wrong.
+def fixed_capacitance(array, net):
+    """Capacitance of a top to everything but its own plates, F."""
+    i = array.index[net]
+    return array.total[i] - array.to_plate[i].sum()
 
-    With D2 0.5 LSB off towards the input, top goes to the secondary for D3 and leaves it with a 64 LSB
-    residue, the case of design review R5."""
+
+def load_sweep(parameters):
+    """Transitions 64 and 192 and every decision's threshold error against the fixed capacitance on tm and ts,
+    right and with D2 wrong.
+
+    With D2 0.5 LSB off towards the input, D3 re-checks N1 on ts, the case of design review R5 when one
+    comparator node still moved between the arrays."""
     unit = parameters.unit_cap
-    top = parameters.array.index["top"]
-    drawn = parameters.array.total[top]
-    cases = [("Cu/16", unit / 16), ("Cu/8", unit / 8), ("Cu/3", unit / 3), ("as drawn", drawn)]
-    plain = parameters.settings(offset=0.0, noise=False, kt_c=False, shift=False)
-    lines = [f"Ctop as drawn (extracted top, its switches and the comparator's input): {drawn * 1e15:.2f} fF, "
-             f"Cu {unit * 1e15:.2f} fF; no offset, noise or switch charge"]
-    for name, ctop in cases:
-        array = parameters.array.loaded("top", ctop - drawn)
+    drawn = {net: fixed_capacitance(parameters.array, net) for net in ("tm", "ts")}
+    cases = [("Cu/16", unit / 16), ("Cu/8", unit / 8), ("Cu/3", unit / 3), ("Cu", unit), ("4 Cu", 4 * unit),
+             ("as drawn", None)]
+    plain = parameters.settings(offsets=(0.0, 0.0), noise=False, kt_c=False, shift=False)
+    lines = ["No capacitance moves between the arrays any more, so in place of design review R5's Ctop this sweeps "
+             "the fixed capacitance on tm and on ts (each top to everything but its own plates).",
+             f"As drawn, with the comparator's input and the wire: tm {drawn['tm'] * 1e15:.2f} fF, "
+             f"ts {drawn['ts'] * 1e15:.2f} fF; Cu {unit * 1e15:.2f} fF; no offset, noise or switch charge"]
+    for name, fixed in cases:
+        array = parameters.array
+        if fixed is not None:
+            array = array.loaded("tm", fixed - drawn["tm"]).loaded("ts", fixed - drawn["ts"])
         lines.append("")
-        lines.append(f"Ctop {name} ({ctop * 1e15:.2f} fF, {8 * ctop / unit:.2f} LSB by 8 Ctop/Cu)")
-        for vin, code, push in ((63.75, 64, -0.5), (192.25, 192, +0.5)):
+        size = ", ".join(f"{net} {fixed_capacitance(array, net) * 1e15:.2f} fF" for net in ("tm", "ts"))
+        lines.append(f"fixed capacitance {name} ({size})")
+        for vin, code, push in zip(R5_INPUTS, R5_TRANSITIONS, (-0.5, +0.5)):
             for label, shift in (("every threshold exact", {}), (f"D2 threshold {push:+.1f} LSB", {2: push})):
                 settings = converter.Settings(vref=plain.vref, temp_c=plain.temp_c, shift_lsb=shift)
                 found = transition(array, settings, code, parameters.vref)
@@ -144,7 +156,7 @@ def ctop_sweep(parameters):
                 lines.append(f"  {label}: transition {code} at {found:.3f} LSB ({found - code:+.3f}); "
                              f"input {vin} LSB gives {result}")
                 lines.append("    " + "  ".join(f"D{index} {error:+.3f}" for index, _, _, error in rows))
-                if not shift and name == "as drawn":
+                if not shift and fixed is None:
                     lines.append("    residues (LSB): " + "  ".join(f"D{index} {residue:+.3f}"
                                                                for index, _, residue, _ in rows))
     return lines
@@ -152,7 +164,8 @@ def ctop_sweep(parameters):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("mismatch", "ctop"))
+    parser.add_argument("record", choices=("mismatch", "ctop"),
+                        help="ctop, design review R5's record, now sweeps the fixed capacitance on tm and ts")
     parser.add_argument("--samples", type=int, default=run.SAMPLES)
     parser.add_argument("--seed", type=int, default=run.SEED)
     args = parser.parse_args(argv)
@@ -163,7 +176,7 @@ def main(argv=None):
     if args.record == "mismatch":
         lines = mismatch_sweep(parameters, args.samples, args.seed, name)
     else:
-        lines = ctop_sweep(parameters)
+        lines = load_sweep(parameters)
     for line in lines:
         print(line)
     return 0

@@ -40,7 +40,8 @@ def test_known_shifts_in_either_order(capsys, name):
     assert (plate, plate_shift) == ("b11", pytest.approx(0.0512, abs=2e-4))
     assert (other, other_shift) == ("tm7", pytest.approx(0.1280, abs=2e-4))
     assert row(out, "ts")[1:3] == ("b44", pytest.approx(0.0768, abs=2e-4))
-    assert row(out, "ref")[1:3] == ("b12", pytest.approx(0.0256, abs=2e-4))
+    # ref is 2 units: 256 * 0.0212 / 106 = 0.0512 LSB
+    assert row(out, "ref")[1:3] == ("b12", pytest.approx(0.0512, abs=2e-4))
     assert figure(out, "worst_plate_shift_lsb") == pytest.approx(0.0768, abs=2e-4)
     assert figure(out, "worst_any_shift_lsb") == pytest.approx(0.1280, abs=2e-4)
 

@@ -73,7 +73,7 @@ def read(path, cell="sar_array"):
 
 
 def top_nets():
-    """(net, what it is, S in units, own bottom plates) for every section top, top and ref."""
+    """(net, what it is, S in units, own bottom plates) for every section top, the join node and both references."""
     sections = gen_array.sections()
     plates = gen_array.bottom_plates()
     result, joined = [], {}
@@ -82,9 +82,9 @@ def top_nets():
         joined[half] = joined.get(half, 0) + units
         own = {net for net, section, _ in plates if section == name}
         result.append((top, name, joined[half], own))
-    smallest = min(units for _, _, units, _ in result)
-    result.append(("top", "comparator node", smallest, set()))
-    result.append(("ref", "reference sample", gen_array.REF_UNITS, set()))
+    result.append(("top", "join node", 256, set()))
+    result.append(("ref", "main reference sample", gen_array.REF_UNITS, set()))
+    result.append(("refs", "secondary reference sample", gen_array.REF_UNITS, set()))
     return result
 
 

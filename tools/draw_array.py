@@ -38,6 +38,8 @@ FINGER_MAX = 4.0
 END_CONTACTS = 1      # drain contacts at the top of each finger, source contacts at the bottom
 TRUNK_PITCH = 1.6     # met2 top trunks between met2 ground strips; also clears the met3 sheet cuts
 GATE_PITCH = 0.8
+FINGER_HALF = 0.15
+WIDE_FINGER_HALF = 0.3   # where it fits: Magic flagged a 0.3 um finger under a wide stretch of sheet (met2.3a)
 PLATE_BUS_PITCH = 0.4
 
 
@@ -739,10 +741,12 @@ def draw_switch_region(drawing, array, port_list, units, mosfets, keep_out, line
     # the most sensitive nets get the line trunks nearest the array and the device trunks nearest
     # the switches, so that their verticals stay short
     size = joined_sizes(units)
-    line_nets.sort(key=lambda net: (size.get(net, 1e9), net))
+    strapped = {top for name, _, top in gen_array.sections() if name[1:] == "1"}
+    # The strapped tops take the trunks nearest the array: they reach them from above only, while a
+    # riser from below onto the first trunk would leave a sliver of plane under the array's edge.
+    line_nets.sort(key=lambda net: (net not in strapped, size.get(net, 1e9), net))
     line_y = {net: array.bottom - 0.9 - index * TRUNK_PITCH for index, net in enumerate(line_nets)}
     device_top = min(line_y.values()) - 0.6 - 0.9
-    strapped = {top for name, _, top in gen_array.sections() if name[1:] == "1"}
     device_order = sorted((net for net in trunks if net not in strapped),
                           key=lambda net: (-size.get(net, 1e9), net))
     device_y = {net: device_top - index * TRUNK_PITCH for index, net in enumerate(device_order)}
@@ -795,14 +799,15 @@ def draw_switch_region(drawing, array, port_list, units, mosfets, keep_out, line
 
     # Riser stubs of neighbouring switches face each other in met2 below the sheet, so a grounded met2
     # finger between each pair reaches up into the sheet.
-    risers = sorted(x for net, ends in reach.items() if net in device_y or net in strapped for x, _ in ends)
-    for low, high in zip(risers, risers[1:]):
+    risers = sorted((x, net) for net, ends in reach.items() if net in device_y or net in strapped for x, _ in ends)
+    for (low, first), (high, second) in zip(risers, risers[1:]):
         if high - low < 8.0:
             middle = (low + high) / 2
-            drawing.rect("m2", middle - 0.15, y_stack - 0.7, middle + 0.15, y_stack + 1.2)
+            half = FINGER_HALF if high - low < 2.0 else WIDE_FINGER_HALF
+            drawing.rect("m2", middle - half, y_stack - 0.7, middle + half, y_stack + 1.2)
 
     # trunks in a grounded met2 sheet, each strip tied to the met3 sheet at both ends
-    slots = draw_trunks(drawing, line_nets, line_y, line_spans, [])
+    slots = draw_trunks(drawing, line_nets, line_y, line_spans, [net for net in line_nets if net in port_list])
     slots += draw_trunks(drawing, device_order, device_y, device_spans, port_list)
     sheet = gdstk.rectangle((array.left, min(device_y.values()) - 0.8), (right, array.bottom))
     drawing.shapes("m2", gdstk.boolean(sheet, slots, "not"))

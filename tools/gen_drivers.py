@@ -27,11 +27,10 @@ JOIN_SWITCH = {2: 1, 3: 1, 4: 2, 5: 4, 6: 8, 7: 16}
 SECONDARY_JOIN_SWITCH = {2: 1, 3: 2, 4: 4, 5: 8, 6: 16}
 RESET_SWITCH_TOTAL = 66
 
-# The drawn array puts 27 to 28 fF on stm_b, sts_b and nrst_b. At 0.84 um the top reset pulse shrank to
-# 0.24 ns at tt and left part of the last residue on top.
-NRST_GATE_LOAD_FF = 30
-NRST_GATE_WIDTH = 2.5
-TOP_GATE_WIDTH = 2
+# The drawn array puts 27 to 28 fF on each of its stm_b, sts_b and nrst_b lines; the join drives two.
+TOP_RESET_LOAD_FF = 30
+JOIN_GATE_LOAD_FF = 56
+SELECT_GATE_WIDTH = 0.84
 
 
 def device(name, drain, gate, source, bulk, model, width, length, reason):
@@ -89,8 +88,8 @@ def sequencer_lines(side, request):
     for output, node_in, p_width, n_width, length in taps:
         lines += inverter(f"d{output}", output, node_in, p_width, n_width,
                           f"delay stage, L={length:g}", length)
-    lines += nand(f"{request}b", f"{request}_b", request, f"{side}6", TOP_GATE_WIDTH, TOP_GATE_WIDTH,
-                  f"opens at once, closes after the reset pulse, {NRST_GATE_LOAD_FF} fF of drawn line")
+    lines += nand(f"{request}b", f"{request}_b", request, f"{side}6", SELECT_GATE_WIDTH, SELECT_GATE_WIDTH,
+                  "opens at once, closes after the taps; comparator select and join logic")
     return lines
 
 
@@ -99,10 +98,10 @@ def netlist():
     assert len(plates) == 57 and sum(units for _, _, units in plates) == 256
     levels = [f"lvl{index}" for index in range(57)]
     controls = (["trk", "rst"] + [f"jm{k}" for k in range(2, 8)] + [f"js{k}" for k in range(2, 7)]
-                + ["stm", "sts", "nrst"])
+                + ["stm", "sts"])
     gates = ["rst_b"] + [f"jm{k}_b" for k in range(2, 8)] + [f"js{k}_b" for k in range(2, 7)]
-    gates += ["stm_b", "sts_b", "nrst_b"]
-    ports = (levels + controls + ["vg"] + [net for net, _, _ in plates] + gates
+    gates += ["stm_b", "sts_b"]
+    ports = (levels + controls + ["vg"] + [net for net, _, _ in plates] + gates + ["jn_b", "tr_b"]
              + ["vbus", "vref", "vdda", "vssa"])
 
     lines = ["* sar_drivers: bottom-plate drivers and top-switch gates",
@@ -145,18 +144,17 @@ def netlist():
 
     lines += sequencer_lines("m", "stm")
     lines += sequencer_lines("s", "sts")
-    lines.append("* nrst_b low while nrst and a closing request sits between taps 2 and 5")
-    reason = f"complex gate, {NRST_GATE_LOAD_FF} fF of drawn nrst_b line in 0.2 ns"
-    lines += [device("rsn0", "nrst_b", "nrst", "rs_a", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
-              device("rsn1", "rs_a", "m2", "rs_m", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
-              device("rsn2", "rs_m", "m5", "vssa", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
-              device("rsn3", "rs_a", "s2", "rs_s", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
-              device("rsn4", "rs_s", "s5", "vssa", "vssa", NFET, NRST_GATE_WIDTH, 0.15, reason),
-              device("rsp0", "nrst_b", "nrst", "vdda", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason),
-              device("rsp1", "rs_b", "m2", "vdda", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason),
-              device("rsp2", "rs_b", "m5", "vdda", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason),
-              device("rsp3", "nrst_b", "s2", "rs_b", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason),
-              device("rsp4", "nrst_b", "s5", "rs_b", "vdda", PFET_HVT, NRST_GATE_WIDTH, 0.15, reason)]
+    lines.append("")
+    lines.append("* D13 join: the join node's reset opens on the two requests, the join closes once both")
+    lines.append("* comparator paths are on")
+    reason = f"{JOIN_GATE_LOAD_FF} fF of drawn stm_b and sts_b lines"
+    lines += [device("jnp1", "jn_s", "stm_b", "vdda", "vdda", PFET_HVT, 0.84, 0.15, "nor, stack of two"),
+              device("jnp2", "jn", "sts_b", "jn_s", "vdda", PFET_HVT, 0.84, 0.15, "nor, stack of two"),
+              device("jnn1", "jn", "stm_b", "vssa", "vssa", NFET, 0.42, 0.15, "minimum"),
+              device("jnn2", "jn", "sts_b", "vssa", "vssa", NFET, 0.42, 0.15, "minimum")]
+    lines += inverter("jnb", "jn_b", "jn", 2, 1, reason)
+    lines += nand("trq", "tr_q", "stm", "sts", MINIMUM, MINIMUM, "minimum")
+    lines += inverter("trb", "tr_b", "tr_q", 2, 1, f"{TOP_RESET_LOAD_FF} fF of drawn nrst_b line")
     lines.append("")
     lines.append(".ends sar_drivers")
     return "\n".join(lines) + "\n"

@@ -4,7 +4,7 @@ import netlist as netlist_cli
 
 JM = [f"jm{k}" for k in range(2, 8)]
 JS = [f"js{k}" for k in range(2, 7)]
-SWITCHES = ["rst"] + JM + JS + ["stm", "sts", "nrst"]
+SWITCHES = ["rst"] + JM + JS + ["stm", "sts"]
 
 # controller output vector, bit 0 first
 OUTPUTS = ([f"lvl{i}" for i in range(57)] + ["trk", "rst"] + JM + JS
@@ -13,6 +13,7 @@ INPUTS = ["clk", "rst_n", "pd", "q"]
 
 # estimated wire loads (fF)
 REF_WIRE = 2.0
+TOP_WIRE = 2.0            # array port to the comparator input beside the switch row
 VG_WIRE = 30.0
 VBUS_WIRE = 100.0
 VBN_WIRE = 10.0
@@ -53,15 +54,17 @@ def core():
         "",
         "* analog blocks",
         "xboot vin vbus vg trk vdda_boot vssa sar_bootstrap"]
-    lines += wrap("xdrv ", lvl + ["trk"] + SWITCHES + ["vg"] + plates + bars
+    # the array's top-side gates carry the join and the join node's reset; stm_b and sts_b select the
+    # comparator's path
+    lines += wrap("xdrv ", lvl + ["trk"] + SWITCHES + ["vg"] + plates + bars + ["jn_b", "tr_b"]
                   + ["vbus", "vref_drv", "vdda_drv", "vssa", "sar_drivers"])
-    lines += wrap("xarr ", plates + ["top", "ref", "vref_arr", "rst_b"] + [f"{n}_b" for n in JM + JS]
-                  + ["stm_b", "sts_b", "nrst_b", "vdda_arr", "vssa", "sar_array"])
-    lines += ["xcomp ref top clk cen rst q vbn pda vdda_comp vssa sar_comp",
+    lines += wrap("xarr ", plates + ["top", "tm", "ts", "ref", "refs", "vref_arr", "rst_b"] + [f"{n}_b" for n in JM + JS]
+                  + ["jn_b", "jn_b", "tr_b", "vdda_arr", "vssa", "sar_array"])
+    lines += ["xcomp ref tm refs ts vref_arr clk cen rst stm_b sts_b q vbn pda vdda_comp vssa sar_comp",
               "xbias pda vbn vdda_bias vssa sar_bias",
               "",
               "* estimated wire loads; the array's plate, top and gate nets come from its extraction",
-              f"cw_ref ref vssa {REF_WIRE}f",
+              f"cw_ref ref vssa {REF_WIRE}f", f"cw_refs refs vssa {REF_WIRE}f", f"cw_tm tm vssa {TOP_WIRE}f", f"cw_ts ts vssa {TOP_WIRE}f",
               f"cw_vg vg vssa {VG_WIRE}f", f"cw_vbus vbus vssa {VBUS_WIRE}f",
               f"cw_vbn vbn vssa {VBN_WIRE}f", f"cw_q q vssa {Q_WIRE}f", ".ends gist_sar_core", ""]
 

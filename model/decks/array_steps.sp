@@ -1,4 +1,4 @@
-* array_steps: residue on top at every strobe of the path to code 127, the array loaded by the comparator
+* array_steps: residue on the compared top at every strobe of the path to code 127, with the comparator
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/sar_bias.spice
@@ -10,8 +10,9 @@
 .csparam T={T}
 
 * The plate and gate sequence of the array's own threshold bench (two conversions, vin1 then vin2, the
-* path to code 127 with the re-check of N1 on S1), with the comparator on top and ref as in the converter.
-* Its latch fires in the decision cycles only, so the deck sees each decision's kickback.
+* path to code 127 with the re-check of N1 on S1), with the comparator on tm, ts, ref and refs as in the
+* converter. Its latch fires in the decision cycles only, so the deck sees each decision's kickback. The
+* path has no D13, so the join stays open and its node top stays at vref.
 
 * supplies
 vsup sup 0 {vdd}
@@ -130,21 +131,21 @@ rjs5 js5src js5_b 50
 vjs6 js6src 0 pulse({dvdd} 0 {15*T+1n} 0.5n 0.5n {T-1.5n} {16*T})
 rjs6 js6src js6_b 50
 
-* Move to the secondary in cycle 5 and back in cycle 6, in the sequencer's order: the old top switch
-* opens, nrst pulses for 1 ns, then the new switch closes.
-vstm stmsrc 0 pulse(0 {dvdd} {5*T+1n} 0.5n 0.5n {T+1.5n} {16*T})
-rstm stmsrc stm_b 50
-vsts stssrc 0 pulse({dvdd} 0 {5*T+3n} 0.5n 0.5n {T-2.5n} {16*T})
-rsts stssrc sts_b 50
-vnrst nrstsrc 0 pwl(0 {dvdd} {5*T+1.5n} {dvdd} {5*T+2n} 0 {5*T+2.5n} 0 {5*T+3n} {dvdd}
-+ {6*T+1.5n} {dvdd} {6*T+2n} 0 {6*T+2.5n} 0 {6*T+3n} {dvdd}
-+ {21*T+1.5n} {dvdd} {21*T+2n} 0 {21*T+2.5n} 0 {21*T+3n} {dvdd}
-+ {22*T+1.5n} {dvdd} {22*T+2n} 0 {22*T+2.5n} 0 {22*T+3n} {dvdd})
-rnrst nrstsrc nrst_b 50
+* the join open and its node held at vref
+vstm stm_b 0 {dvdd}
+vsts sts_b 0 {dvdd}
+vnrst nrst_b 0 0
+
+* The comparator moves to the secondary path for cycle 5 and back in cycle 6, in the sequencer's order:
+* the old path's select opens, then the new one's closes, both while the latch is in reset.
+vselm selmsrc 0 pulse(0 {dvdd} {5*T+1n} 0.5n 0.5n {T+1.5n} {16*T})
+rselm selmsrc selm_b 50
+vsels selssrc 0 pulse({dvdd} 0 {5*T+3n} 0.5n 0.5n {T-2.5n} {16*T})
+rsels selssrc sels_b 50
 
 xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28
 + b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39 b40 b41 b42 b43 b44 b45 b46 b47 b48 b49 b50 b51 b52 b53 b54 b55 b56
-+ top ref vref rst_b jm2_b jm3_b jm4_b jm5_b jm6_b jm7_b js2_b js3_b js4_b js5_b js6_b stm_b sts_b nrst_b vdda 0
++ top tm ts ref refs vref rst_b jm2_b jm3_b jm4_b jm5_b jm6_b jm7_b js2_b js3_b js4_b js5_b js6_b stm_b sts_b nrst_b vdda 0
 + sar_array
 
 * comparator, clocked from cycle starts, enabled in the decision cycles 3 to 6, 8, 10, 12 and 14
@@ -165,14 +166,17 @@ vpda pda 0 0
 vaz azsrc 0 pulse({dvdd} 0 {2.5*T} 0.5n 0.5n {13.5*T-0.5n} {16*T})
 raz azsrc rst 50
 xbias pda vbn vdda 0 sar_bias
-xcomp ref top clk cen rst q vbn pda vdda 0 sar_comp
+xcomp ref tm refs ts vref clk cen rst selm_b sels_b q vbn pda vdda 0 sar_comp
 cq q 0 5f
-* estimated wire load on ref, as in the analog top
+* estimated wire loads, as in the analog top
 cw_ref ref 0 2f
+cw_refs refs 0 2f
+cw_tm tm 0 2f
+cw_ts ts 0 2f
 
 .options klu
 .tran 0.1n {32*T}
-.save v(top) v(ref) v(xcomp.lclk) v(sup)
+.save v(tm) v(ts) v(ref) v(refs) v(xcomp.lclk) v(sup)
 
 .control
 set num_threads=1
@@ -191,12 +195,20 @@ while i < count
   meas tran strobe2 when v(xcomp.lclk)=$&half rise=1 td=$&start2
   let t1 = strobe1 - 0.2n
   let t2 = strobe2 - 0.2n
-  meas tran top1 find v(top) at=$&t1
-  meas tran ref1 find v(ref) at=$&t1
-  meas tran top2 find v(top) at=$&t2
-  meas tran ref2 find v(ref) at=$&t2
-  let r1 = top1 - ref1
-  let r2 = top2 - ref2
+  * the D3 re-check in cycle 5 compares ts with refs, every other decision tm with ref
+  if step eq 5
+    meas tran input1 find v(ts) at=$&t1
+    meas tran input2 find v(ts) at=$&t2
+    meas tran ref1 find v(refs) at=$&t1
+    meas tran ref2 find v(refs) at=$&t2
+  else
+    meas tran input1 find v(tm) at=$&t1
+    meas tran input2 find v(tm) at=$&t2
+    meas tran ref1 find v(ref) at=$&t1
+    meas tran ref2 find v(ref) at=$&t2
+  end
+  let r1 = input1 - ref1
+  let r2 = input2 - ref2
   let after = (strobe1 - start1) * 1e9
   echo "cycle $&step: residue1 $&r1 residue2 $&r2 strobe $&after ns"
   let i = i + 1

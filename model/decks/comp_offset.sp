@@ -1,11 +1,12 @@
-* comp_offset: sar_comp trip point from a ramp on inn down and back up, strobed every cycle
+* comp_offset: sar_comp trip point of each path from a ramp on its top down and back up, strobed every cycle
 * The seed comes before the header, whose own .option seed=1 ngspice would otherwise keep.
 .option seed=@SEED@
 .include @HEADER@
 .param MC_MM_SWITCH=@MISMATCH@
 .include @ROOT@/spice/sar_bias.spice
 .include @ROOT@/spice/sar_comp.spice
-.param span=80m ramp=1u hold=15.625n
+.param span=20m ramp=1u hold=15.625n
+.param second={0.25u+2*ramp+2*hold}
 
 * supplies and reference
 vsup sup 0 {vdd}
@@ -21,41 +22,63 @@ vcen censrc 0 pwl(0 0 0.21u 0 0.2105u {dvdd})
 rcen censrc cen 50
 vpda pdasrc 0 pulse({dvdd} 0 50n 0.5n 0.5n 100u 200u)
 rpda pdasrc pda 50
-* rst holds the output offset storage until 0.2 us, with inn at vref and the latch idle (cen low)
+* rst holds the output offset storage until 0.2 us, with both tops at vref and the latch idle (cen low)
 * as in tracking; the bias has settled by then
 vrst rstsrc 0 pwl(0 {dvdd} 0.2u {dvdd} 0.2005u 0)
 rrst rstsrc rst 50
 
-* inn ramped by span/2 about vref, 2.5 mV a cycle, through the array's source impedance. A trip
-* point outside the span, as in the comparator's own offset bench, leaves a measure unset and the run void.
-* The way up starts half a cycle later, so its strobes fall between those of the way down and the mean of
-* the two trip points resolves a quarter of a step.
+* Both tops through the array's source impedance, ramped by span/2 about vref at 0.625 mV a cycle, down and
+* up on the main path, then again on the secondary. A trip point outside the span, as in the comparator's
+* own offset bench, leaves a measure unset and the run void. Each way up starts half a cycle later than
+* its way down, so its strobes fall between those of the way down and the mean of the two trip points
+* resolves a quarter of a step. The second sweep starts a whole number of cycles after the first, so both
+* paths are read on the same grid: half a cycle more read one path twice, a grid step apart.
 vtop topsrc 0 pwl(0 {vref} 0.2u {vref} 0.25u {vref+span/2} {0.25u+ramp} {vref-span/2} {0.25u+ramp+hold}
-+ {vref-span/2} {0.25u+2*ramp+hold} {vref+span/2})
-rtop topsrc inn 2k
-ctop inn 0 0.5p
++ {vref-span/2} {0.25u+2*ramp+hold} {vref+span/2} {second} {vref+span/2} {second+ramp} {vref-span/2}
++ {second+ramp+hold} {vref-span/2} {second+2*ramp+hold} {vref+span/2})
+rtopm topsrc inm 2k
+ctopm inm 0 0.5p
+rtops topsrc ins 2k
+ctops ins 0 0.5p
+
+* The secondary takes the latch between the sweeps, 2 ns after a rising clock edge, while the latch is in
+* reset: the select devices must not change under a strobe.
+vselm selmsrc 0 pwl(0 0 {0.25u+2*ramp+hold+11.375n} 0 {0.25u+2*ramp+hold+11.575n} {dvdd})
+rselm selmsrc selm_b 50
+vsels selssrc 0 pwl(0 {dvdd} {0.25u+2*ramp+hold+13.175n} {dvdd} {0.25u+2*ramp+hold+13.375n} 0)
+rsels selssrc sels_b 50
 
 xbias pda vbn vdda 0 sar_bias
-xcomp vref inn clk cen rst q vbn pda vdda 0 sar_comp
+xcomp vref inm vref ins vref clk cen rst selm_b sels_b q vbn pda vdda 0 sar_comp
 cq q 0 10f
 
 * 40 ps step limit, as in the comparator's own offset bench
 .options klu
-.tran 0.04n {0.25u+2*ramp+hold}
-.save v(sup) v(inn) v(vref) v(q)
+.tran 0.04n {second+2*ramp+hold}
+.save v(sup) v(inm) v(ins) v(vref) v(q)
 .csparam tmid={0.25u+ramp}
+.csparam tsecond={second}
+.csparam tmid2={second+ramp}
 
 .control
 set num_threads=1
 run
 meas tran vddv find v(sup) at=1n
 let half = vddv/2
+
+* q rises once the top falls below vref less the trip point, and falls again on the way up
 meas tran tdown when v(q)=$&half rise=1 td=0.25u
 meas tran tup when v(q)=$&half fall=1 td=$&tmid
-let input = v(inn) - v(vref)
-meas tran vdown find input at=$&tdown
-meas tran vup find input at=$&tup
-let offset_mv = 1e3*(vdown + vup)/2
-print offset_mv
+meas tran tdown2 when v(q)=$&half rise=1 td=$&tsecond
+meas tran tup2 when v(q)=$&half fall=1 td=$&tmid2
+let input_m = v(inm) - v(vref)
+let input_s = v(ins) - v(vref)
+meas tran vdown find input_m at=$&tdown
+meas tran vup find input_m at=$&tup
+meas tran vdown2 find input_s at=$&tdown2
+meas tran vup2 find input_s at=$&tup2
+let offset_m_mv = 1e3*(vdown + vup)/2
+let offset_s_mv = 1e3*(vdown2 + vup2)/2
+print offset_m_mv offset_s_mv
 .endc
 .end

@@ -1,5 +1,5 @@
 * sar_array coupling test: a few units and couplings with known shifts (53 fF units)
-.subckt sar_array b0 b11 b12 b44 top ref vref vdda vssa
+.subckt sar_array b0 b11 b12 b44 top ref refs vref vdda vssa
 X0 tm b0 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X1 tm2 b2 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X2 tm3 b4 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
@@ -14,6 +14,7 @@ X10 ts4 b39 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X11 ts5 b44 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X12 ts6 b50 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X13 ref vssa sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X15 refs vssa sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X14 top stm_b tm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 C0 tm vssa 10f
 C1 tm b0 2e-15

@@ -1,0 +1,119 @@
+* top_leak: charge each top loses through its off switches over the longest hold, at the highest level it reaches
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/sar_array.spice
+.param vdd=1.8 dvdd=1.8 vref=1.2
+.param hold=62.5n
+
+* vin = 0 puts both tops highest: M1 and S1 each take half their units high at 25 ns (D1 and the
+* secondary's first preset), and nothing else moves for the longest hold between two decisions on one top
+vsup sup 0 {vdd}
+rsup sup vdda 1
+vref_src refsrc 0 {vref}
+rref refsrc vref 10
+
+vrst rstsrc 0 pwl(0 0 20n 0 20.5n {vdd})
+rrst rstsrc rst_b 50
+vhigh high 0 {vdd}
+vlow low 0 0
+vstep stepsrc 0 pwl(0 0 25n 0 25.5n {vref})
+rb0 stepsrc b0 100
+rb29 stepsrc b29 100
+
+xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28
++ b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39 b40 b41 b42 b43 b44 b45 b46 b47 b48 b49 b50 b51 b52 b53 b54 b55 b56
++ top tm ts ref refs vref rst_b high high high high high high high high high high high high high low vdda 0
++ sar_array
+* b0 is driven above, every other plate sits low through its 100 ohm leg
+rb1 low b1 100
+rb2 low b2 100
+rb3 low b3 100
+rb4 low b4 100
+rb5 low b5 100
+rb6 low b6 100
+rb7 low b7 100
+rb8 low b8 100
+rb9 low b9 100
+rb10 low b10 100
+rb11 low b11 100
+rb12 low b12 100
+rb13 low b13 100
+rb14 low b14 100
+rb15 low b15 100
+rb16 low b16 100
+rb17 low b17 100
+rb18 low b18 100
+rb19 low b19 100
+rb20 low b20 100
+rb21 low b21 100
+rb22 low b22 100
+rb23 low b23 100
+rb24 low b24 100
+rb25 low b25 100
+rb26 low b26 100
+rb27 low b27 100
+rb28 low b28 100
+rb30 low b30 100
+rb31 low b31 100
+rb32 low b32 100
+rb33 low b33 100
+rb34 low b34 100
+rb35 low b35 100
+rb36 low b36 100
+rb37 low b37 100
+rb38 low b38 100
+rb39 low b39 100
+rb40 low b40 100
+rb41 low b41 100
+rb42 low b42 100
+rb43 low b43 100
+rb44 low b44 100
+rb45 low b45 100
+rb46 low b46 100
+rb47 low b47 100
+rb48 low b48 100
+rb49 low b49 100
+rb50 low b50 100
+rb51 low b51 100
+rb52 low b52 100
+rb53 low b53 100
+rb54 low b54 100
+rb55 low b55 100
+rb56 low b56 100
+
+* comparator inputs with their wires
+ctm tm 0 4f
+cts ts 0 4f
+cref ref 0 4f
+crefs refs 0 4f
+
+.options klu
+.tran 0.1n {30n+hold}
+.save v(tm) v(ts) v(ref) v(refs)
+.csparam vref={vref}
+.csparam hold={hold}
+
+.control
+set num_threads=1
+run
+let lsb = vref / 256
+let t0 = 29n
+let t1 = 29n + hold
+meas tran tm0 find v(tm) at=$&t0
+meas tran tm1 find v(tm) at=$&t1
+meas tran ts0 find v(ts) at=$&t0
+meas tran ts1 find v(ts) at=$&t1
+meas tran ref0 find v(ref) at=$&t0
+meas tran refs0 find v(refs) at=$&t0
+meas tran tmr find v(tm) at=24n
+meas tran tsr find v(ts) at=24n
+
+* each top's step is its attenuation times half of vref, so a loss in volts is divided by it to give LSB
+let a_m = (tm0 - tmr) / (vref / 2)
+let a_s = (ts0 - tsr) / (vref / 2)
+let tm_level = tm0
+let ts_level = ts0
+let tm_loss_lsb = (tm0 - tm1) / (a_m * lsb)
+let ts_loss_lsb = (ts0 - ts1) / (a_s * lsb)
+print tm_level ts_level a_m a_s tm_loss_lsb ts_loss_lsb
+.endc
+.end

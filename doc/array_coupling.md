@@ -96,79 +96,67 @@ python3 tools/array_coupling.py
 
 The shift of a coupling Cc is 256 Cc N / S with N = 1, where S is the capacitance joined at the first decision
 that uses the top. That is 2^k units for Mk and 2^(j+1) units for Sj, with 53 fF units. For `top` we take its
-smallest S (2 units), and for `ref` its own 4 units. The plate columns give the largest coupling to a bottom
+S at D13 (256 units), the one decision that it joins, and for `ref` and `refs` their own 2 units each. The plate columns give the largest coupling to a bottom
 plate of another section. The other columns give the largest coupling to any other net that moves after the
 sampling instant (another top or a gate), under the same worst-case rule.
 
 | Top | S (units) | Ground (fF) | Plate | C (aF) | Shift (LSB) | Other net | C (aF) | Shift (LSB) |
 |---|---|---|---|---|---|---|---|---|
-| tm | 2 | 27.1 | none | 0 | 0 | jm7_b | 218.5 | 0.528 |
-| tm2 | 4 | 38.1 | none | 0 | 0 | tm3 | 60.3 | 0.073 |
-| tm3 | 8 | 61.7 | none | 0 | 0 | tm | 71.0 | 0.043 |
-| tm4 | 16 | 92.9 | none | 0 | 0 | tm3 | 65.6 | 0.020 |
-| tm5 | 32 | 132.9 | none | 0 | 0 | rst_b | 68.8 | 0.010 |
-| tm6 | 64 | 183.0 | none | 0 | 0 | rst_b | 402.1 | 0.030 |
-| tm7 | 128 | 331.7 | none | 0 | 0 | rst_b | 506.9 | 0.019 |
-| ts | 4 | 48.6 | none | 0 | 0 | js6_b | 219.1 | 0.265 |
-| ts2 | 8 | 73.2 | none | 0 | 0 | ts3 | 113.2 | 0.068 |
-| ts3 | 16 | 103.6 | none | 0 | 0 | ts2 | 113.2 | 0.034 |
-| ts4 | 32 | 171.4 | none | 0 | 0 | rst_b | 92.0 | 0.014 |
+| tm | 2 | 27.7 | none | 0 | 0 | jm7_b | 233.3 | 0.564 |
+| tm2 | 4 | 42.7 | none | 0 | 0 | tm3 | 141.3 | 0.171 |
+| tm3 | 8 | 63.1 | none | 0 | 0 | tm2 | 141.3 | 0.085 |
+| tm4 | 16 | 98.1 | none | 0 | 0 | tm3 | 113.4 | 0.034 |
+| tm5 | 32 | 134.2 | none | 0 | 0 | rst_b | 67.9 | 0.010 |
+| tm6 | 64 | 183.5 | none | 0 | 0 | rst_b | 402.0 | 0.030 |
+| tm7 | 128 | 329.6 | none | 0 | 0 | rst_b | 505.7 | 0.019 |
+| ts | 4 | 45.9 | none | 0 | 0 | js6_b | 220.5 | 0.266 |
+| ts2 | 8 | 72.1 | none | 0 | 0 | ts3 | 113.1 | 0.068 |
+| ts3 | 16 | 106.5 | none | 0 | 0 | ts2 | 113.1 | 0.034 |
+| ts4 | 32 | 164.0 | none | 0 | 0 | rst_b | 92.0 | 0.014 |
 | ts5 | 64 | 184.2 | none | 0 | 0 | rst_b | 402.1 | 0.030 |
-| ts6 | 128 | 243.0 | none | 0 | 0 | rst_d | 355.4 | 0.013 |
-| top | 2 | 5.4 | none | 0 | 0 | nrst_b | 42.3 | 0.102 |
-| ref | 4 | 77.9 | none | 0 | 0 | ts6 | 48.9 | 0.059 |
+| ts6 | 128 | 254.2 | none | 0 | 0 | rst_d | 355.4 | 0.013 |
+| top | 256 | 5.0 | none | 0 | 0 | ts | 91.2 | 0.002 |
+| ref | 2 | 71.8 | none | 0 | 0 | refs | 90.3 | 0.218 |
+| refs | 2 | 73.6 | none | 0 | 0 | ref | 90.3 | 0.218 |
 
 No top has any capacitance to a bottom plate of another section in the extracted netlist, so the design
 review's case C1 is met with no shift at all. The script also lists each top's capacitance to every net.
 
-The couplings from a junction node to its sections' tops are now small. `tm` has 0.22 fF to `tm2` to `tm7` in
-all (0.071 fF to `tm3`, 0.051 fF to `tm7`), and `ts` has 0.12 fF to `ts2` to `ts6`. Two top-to-top
-couplings still exceed 0.1 LSB under the worst-case rule, `tm` to `tm3` (71 aF, 0.17 LSB) and `tm` to
-`tm7` (51 aF, 0.12 LSB), and `top` to `ts` is at the bound (41 aF, 0.100 LSB). The largest entries are
-gates of the junction switches, which are static until their own join.
+The couplings from a junction node to its sections' tops are small. `tm` has 0.21 fF to `tm2` to `tm7` in
+all (0.070 fF to `tm4`, 0.051 fF to `tm7`), and `ts` has 0.12 fF to `ts2` to `ts6`. These only matter before a
+section joins, while the section's top is static. The join node `top` meets `tm` and `ts` through 28 and 91 aF,
+which at D13 is nothing against 256 units. The largest entries are gates of the junction switches, which are
+static until their own join, and `ref` to `refs` (90 aF), which are static after the sampling instant.
 
-The ground capacitance of `tm` fell from 129 fF to 27 fF and that of `ts` from 113 fF to 49 fF, because M1
-and S1 now sit at the bottom edge and the long device trunks of the junction nodes are gone. What remains is
-mainly the connector riser, which crosses all 27 trunk tiers (43 um in a slot of the plane), the line trunk
-and the strap. The small
-sections' tops are still above 10 % of their S (`tm2` 38 fF, `tm3` 62 fF, `tm4` 93 fF, `ts2` 73 fF, `ts3`
-104 fF, and `ts4` just above at 171 fF), and `top` rose from 4.2 fF to 5.4 fF.
+The ground capacitance of `tm` is 28 fF and that of `ts` 46 fF. Most of it is the connector riser, which
+crosses every trunk tier, the line trunk and the strap. Each of `ref` and `refs` carries about 72 fF of its own
+wiring beside its two units.
 
 ## Threshold error on the extracted array
 
 The row `threshold_error` of `signoff run signoff/sar_array.toml` runs `benches/array_threshold.sp` on the
 extracted array at each corner. The deck drives the plates and gates in the controller's order for the path to
-code 127 (vin = 0.595 V, toggling at D2, the re-check on S1 through `sts`, back to the main with an `nrst`
-pulse, then the main alone to D12). A second conversion at 0.52 V gives each step's attenuation. The limit
-is 0.25 LSB.
+code 127 (vin = 0.595 V, toggling at D2, the re-check on S1, then the main alone to D12). Main decisions are
+read on `tm` against `ref` and the re-check on `ts` against `refs`, each top and reference loaded with 4 fF for
+its comparator input and wire; the join stays open and `top` on vref. A second conversion at 0.52 V gives
+each step's attenuation. The limit is 0.25 LSB.
 
 | Corner | Extracted array (LSB) | D1 error (LSB) | D1 attenuation | Largest error (LSB) |
 |---|---|---|---|---|
-| tt | 0.169 | -0.02 | 0.65 | +0.31 at D4 |
-| ss | 0.205 | -0.02 | 0.67 | +0.33 at D4 |
-| ff | 0.187 | -0.02 | 0.62 | +0.32 at D3 |
+| tt | 0.136 | +0.15 | 0.67 | +0.22 at D3 |
+| ss | 0.104 | +0.07 | 0.70 | +0.12 at D3 |
+| ff | 0.180 | +0.26 | 0.65 | +0.35 at D3 |
+| ff_low | 0.146 | +0.21 | 0.64 | +0.34 at D3 |
 
-The same deck on the schematic (`signoff sim signoff/sar_array.toml array_threshold --corner tt --schematic`)
-gives 0.19 LSB at tt with a D1 attenuation of 0.85.
-
-At tt the errors are -0.02, 0.01, 0.26, 0.31, 0.23, 0.13, 0.14 and 0.11 LSB at D1, D2, D3 (the re-check), D4,
-D6, D8, D10 and D12. The row is set by the spread from D1 to D3 and D4. D4 is the first decision after the
-return from the secondary and the first with M3 joined, and on the schematic it is 0.16 LSB.
-
-When `tm3`, say, floats while its plates park, the coupling from `tm` to that top takes part of each plate step
-on M1 away, so an early step sees less than the attenuation that the bench measures with vin. We checked
-how much each kind of coupling moves the thresholds by deleting it from the tt netlist of the extracted
-array (build/signoff/sar_array/spec/array_threshold/tt) and running the deck again with plain ngspice. That
-deck gives 0.169 LSB as it is. Without the couplings from `tm` and `ts` to their sections' tops it gives
-0.142 LSB, with D1 at +0.18 LSB. Without the couplings from `rst_d` to the tops it gives 0.183 LSB, with D3
-at -0.02 LSB. Note that the remaining couplings from `tm` to its sections' tops and the coupling of the
-reset gate `rst_b` to `tm` (0.109 fF, where the strap passes the gate riser of `xrstm1`) move D1 in opposite
-directions and largely cancel. Removing the couplings to the sections' tops alone moves D1 by +0.20 LSB.
+At tt the errors are +0.15, +0.10, +0.22, -0.04, -0.03, +0.01, +0.11 and +0.14 LSB at D1, D2, D3 (the
+re-check), D4, D6, D8, D10 and D12. The first decision on each top sits highest, D1 on `tm` and D3 on `ts`,
+and the spread of the whole path is under the row at every corner. With one comparator node moving between
+the arrays, before the top side was changed, the same path gave 0.169, 0.205 and 0.187 LSB at tt, ss and ff.
 
 ## What was run
 
 `signoff run signoff/sar_array.toml` took about 20 s on this machine. It passes drc (KLayout and Magic), lvs,
-pex and the `threshold_error` row at tt, ss and ff. Magic reports 34 "device missing 1 terminal" warnings, one
+pex and the `threshold_error` row at tt, ss, ff and ff_low. Magic reports 34 "device missing 1 terminal" warnings, one
 per finger of the compensation copies, whose source is their own drain. Magic joins the two terminals as the
 schematic does.
 
@@ -177,7 +165,7 @@ tracks in name order while the tabs use number order. Built by `make gds` in the
 project, it is caught by lvs.
 
 The array's own row was not run with mismatch, at the corner crossings, or with the diffusion resistance of
-the end contacts. The whole converter simulates this extraction at tt, ss and ff and in its five mismatch
+the end contacts. The whole converter simulates this extraction at tt, ss, ff and ff_low and in its five mismatch
 samples (signoff/gist_sar.toml), with the 1,155 couplings under 0.1 fF between two bottom plates moved to
 ground by `make extract` (tools/lump_couplings.py; the comparison is in doc/runs/residue_settings_ss.md). No
 coupling of a top is moved, so the table above holds for that netlist too.

@@ -209,6 +209,13 @@ last delay tap 0.84/0.8, which keeps the sequence inside 3 ns at ss: the reset p
 0.60 ns at tt, ss and ff, the smallest gap 272, 475 and 187 ps, and 128.5 LSB converts to 128. The
 drivers_seq and leg_track benches no longer add estimated loads to the array's nets.
 
+**Slivers from the second reference.** With `refs` added, the smallest line nets sorted first and a reference
+took the trunk nearest the array. Its connector riser then landed 0.2 um under the plane's edge and left
+slivers of met3 and met4 narrower than 0.3 um (m3.1, m4.1). The strapped tops `tm` and `ts`, which reach their
+trunks from above only, now take the nearest trunks. The new reset device also put a grounded met2 finger
+between two risers 2.2 um apart under a wide stretch of the met2 sheet, which Magic flagged (met2.3a). Fingers
+between risers at least 2 um apart are now 0.6 um wide, which passes.
+
 **Thresholds on the extracted array.** With the drawn array the threshold bench gives 1.00, 0.91 and 1.14 LSB at
 tt, ss and ff (0.68, 0.65 and 0.78 on the schematic array), worst again at D5 of the 64.25 LSB input (-1.03 LSB
 at tt). The drawn `top` has 5.4 fF to ground of its own, so Ctop is about 9 fF, and the charge that `top` carries
@@ -216,6 +223,102 @@ between the arrays grows with it. With no wiring at all the comparator input (2.
 would still leave about 3.3 fF, about 0.5 LSB by the carry estimate of the Array section, so the row stays open
 with its figure. Giving each array its own comparator input pair would carry no charge, but the two pairs'
 offsets would then differ by several LSB from one decision to the next, so it was not drawn.
+
+## Top side
+
+Three attempts at sizing the one shared comparator node `top` left the thresholds at 0.68 to 1.25 LSB (Array,
+"Charge carried by top"), and even with no wire the comparator input and three switches would have left about
+0.5 LSB. The structure was changed instead. Each array now keeps its own comparator input on its own top for
+the whole conversion: `tm` drives the main preamp and `ts` the secondary preamp, and each preamp compares
+against its own reference sample capacitor (`ref` and `refs`, two units each). Main decisions and D13 are
+latched from the main preamp, re-checks from the secondary preamp, and at D13 from both. Only the two
+minimum switches `xstm` and `xsts` still touch both arrays. They close together at D13 through the join node
+`top`, which sits at vref whenever they are open. The drivers make the join (`jn_b`) and the join node's
+reset (`tr_b`) from the controller's `stm` and `sts`, and the comparator takes `stm_b` and `sts_b` as its path
+selects.
+
+Both preamps run all the time, so an input device never changes its operating point under a floating top.
+Each stores its own output offset while `rst` is high, on capacitors whose latch-side plates are the gates of
+its own input pair in the StrongARM latch. The pairs share the latch's regeneration devices and clock tail.
+Select devices in each pair's drains pick the path while the latch is in reset, so the latch's own offset
+is common to both paths. At D13 both pairs are selected and the latch sees the sum of the two preamps. The
+sum is the joined level even while the join is still settling, because the two halves carry equal charge
+weights (128 units each, within 0.5% with their wiring). The two minimum switches in series settle the join
+far slower than a cycle, and the sum makes that harmless.
+
+**Estimate of each decision's systematic error.** The figures below are per decision, in LSB at the input,
+for the structure as drawn. They were put together after the first threshold runs of the new structure had
+shown the comparator's own mechanisms (the failures below), not before any simulation.
+
+| Source | Decisions | Estimate | Basis |
+|---|---|---|---|
+| Charge carried by a net that moves between the arrays | D3 to D13 | 0 | no capacitance moves; `top` joins only at D13, from vref |
+| First connection of a top to the comparator | D1 to D12 | 0 | each input device sits on its top from the sampling instant on |
+| The join node meeting the tops at D13 | D13 | 0 at the threshold | `top` arrives at vref, where both tops are at the threshold |
+| Channel charge of the two join switches | D13 | 0.03 | 2 x 0.94 fC into 13.6 pF at tt, 11.6 pF at ff |
+| Reset, park and junction charges of the array with 4 fF of comparator and wire on each top and reference | D1 to D12 | 0.10 to 0.18 spread | the array alone on its extracted netlist (`array_threshold`): 0.136, 0.104, 0.180 and 0.146 LSB at tt, ss, ff and ff_low |
+| Comparator offset difference between the paths, nominal | re-checks against main decisions | 0.001 | `comp_offset` without mismatch: -0.10 mV on both paths at tt (slow ramp, 0.3 mV a strobe) |
+| The other preamp's state seen through a shared reference | every decision | 0 | one reference capacitor a preamp; a shared `ref` moved by up to 1.5 mV (0.3 LSB) |
+| Latch memory of the last decision or path | every decision | 0 | pair drains reset with the latch; see the failures below |
+| Total spread | | 0.13 to 0.21 | against the thresholds row's 0.25 LSB |
+
+The per-sample path difference is not in this table because the thresholds row is nominal. Over the five
+seeds of `comp_offset` the paths differ by -1.8 to +3.6 mV at tt, which the model of errors and noise draws for
+each mismatch sample.
+
+Threshold runs of the whole converter (schematic comparator, extracted array, `signoff sim
+signoff/gist_sar.toml threshold --corner C`) gave 0.144 LSB at tt, with transition_error_lsb 0.165 LSB. At
+ff_low the spread is 1.02 LSB and the transitions 1.49 LSB, from leakage of the tops (below).
+
+**Leakage of the tops at ff_low (open).** At ff, 85 C and 1.62 V a top that holds a large residue sits within
+a few tens of mV of the gates of its off lvt switches: `tm` reaches 1.56 V after D1 with the input near 0 V,
+and `ts` 1.60 V at its first preset. Its reset, junction and join switches then conduct in weak inversion,
+about 80 nA per um of width, and over a 62.5 ns hold `tm` and `ts` lose 32 and 34 LSB (doc/runs/top_leak.md),
+against an aim of 0.05 LSB. The charge that goes into sections not yet joined comes back when they join, so
+the nine code-centre inputs still read right, but the thresholds spread by 1.02 LSB and the transitions by
+1.49 LSB at ff_low. Gates driven above vdda are no way out, because at ff vdda is already the oxide limit.
+Three attempts on the new top side, each run (doc/runs/top_leak.md): standard-Vt switches on the tops stop the
+leakage (0.007 and 0.014 LSB) but a 0.5 um standard-Vt junction switch leaves D2 unsettled, by 79.5 LSB on the
+array alone at tt; standard Vt at L = 0.15 um and lvt at L = 1 um leave 10.7 and 13.2 LSB on `tm`. The
+switches on the tops must pass the threshold level at ss, -40 C (1.6 kohm um for lvt at 1.2 V, 61 kohm um for
+standard Vt) and block within 60 mV of their gates at ff, 85 C, and no Vt does both at a top common mode of
+1.2 V, only 0.42 V under the lowest vdda. The way on is a lower top common mode. With the tops and both
+references reset to about 0.9 V the highest top stays 0.3 V under the gates, which cuts lvt leakage about
+2000 times, and the threshold level still turns an lvt switch on. That needs a second reference level, quiet
+at the sampling instant, and a preamp whose input pair works at 0.9 V, so it was not done here. The case stays
+open in signoff/pending.
+
+**Latch-side selection carried charge between the paths.** The first cut kept one latch input pair and
+switched the two preamps' storage plates onto its gates, with an equalising pulse on the gates between paths.
+The latch gates then carried the last path's large differential (up to 0.9 V) into the plates of the next
+one: the main path came back 117 mV off at the latch, about 23 mV at the input, and 128.5 LSB converted to
+132. This is the Ctop carry again, moved to the latch gates. Each path's storage plates are now the gates of
+its own latch pair, so nothing is switched between the paths.
+
+**A deselected latch pair steered the decision.** With each pair selected by a device in its source, the
+pair left out still had up to 1 V between its gates. Its floating source first let it push a transient
+current into `da` or `db`, and with its source pulled to vdda it conducted from there into the low side. Both
+moved small decisions by several mV. The select devices now sit in the pairs' drains, and the drains of the
+pair left out are held at vdda by keepers.
+
+**Pair drains kept the last decision.** The drain select devices pass no more than vdda less a threshold, so
+a drain pulled low by one decision trailed its partner at the next strobe: after 0.9 V at the latch gates the
+latch decided +5.7 mV against its sign, and 64.25 LSB converted to 63. Every pair drain now has its own reset
+device on the latch clock.
+
+**One reference for two preamps.** With both input pairs on one floating `ref`, the reference followed the
+state of the preamp whose top was far from it (ts parked at -96 LSB saturates the secondary preamp): `ref`
+moved by up to 1.5 mV between decisions, and D1 and D4 read +0.30 and -0.32 LSB. Each preamp now has its own
+two-unit reference capacitor, so a path's own state only scales its residue and is zero at its threshold.
+
+**D13 read on one top.** The threshold bench first read D13 on `tm` and put it 0.7 LSB off, because the join
+has not settled at the strobe (tm and ts 1.7 LSB apart). What the latch compares is the sum of both preamps,
+so the bench now reads the mean of the two residues, which equals the settled level.
+
+**Transitions read at quarter-LSB inputs.** The first transition runs placed every input a quarter LSB from a
+transition, so a transition 0.3 LSB off, inside the 0.5 LSB row, already gave a wrong code and failed the
+figure outright. Only conversions at code centres (k + 0.5 LSB) now serve the transitions, with their ideal
+code half an LSB from either side; the quarter-LSB conversions serve the thresholds row alone.
 
 ## Simulation
 

@@ -7,8 +7,8 @@ netlists, and prints them before its figures.
 
 ## Charge equations
 
-Every top net of the array (the sections' tops `tm`, `tm2` to `tm7`, `ts`, `ts2` to `ts6`, the comparator node
-`top` and the reference sample `ref`) holds the charge
+Every top net of the array (the sections' tops `tm`, `tm2` to `tm7`, `ts`, `ts2` to `ts6`, the join node `top`
+and the reference samples `ref` and `refs`) holds the charge
 
     Q_i = sum_j C_ij (V_i - V_j)
 
@@ -20,49 +20,76 @@ after an event the voltages follow from
 where K is the capacitance matrix of the top nets (each net's total on the diagonal, the couplings between top
 nets off it), G their capacitance to the 57 plates, P the plate voltages, S the membership of each net in a
 group of joined nets, and E the nets held at vref by a reset. A conversion is the sequence of events that
-`sar_ctrl` makes: the resets open with the plates on vin and `top` joined to the main, the plates park low, and
-then every cycle closes the junction switches of the sections that join, moves the plates, and, where `top`
-changes array, opens the old top switch, resets `top` to vref and closes the new one. The charge that `top`
-carries out of an array (Ctop times the residue that it leaves with) is therefore in the model exactly, as is
-each section top's capacitance to ground and to every other net.
+`sar_ctrl` makes: the resets open with the plates on vin, the plates park low, and then every cycle closes the
+junction switches of the sections that join and moves the plates. The join node `top` is held at vref by `xnrst`
+in every cycle but D13. There its reset opens and `xstm` and `xsts` close together, so `tm`, `top` and `ts`
+become one group with the charge that each of them brought. No charge passes between the arrays before D13,
+and each section top's capacitance to ground and to every other net is in the model.
 
-The comparator compares V(top) with V(ref). Its trip point Vos is applied there, so it reaches each decision
-divided by that step's charge-sharing factor, from 0.64 at D1 to 0.96 at D13 at tt (design review C4).
+## Comparator
 
-The search is `model/converter.py`, written step for step like `model/search.py` and the controller, and the
-plain junction-splitting search on the same array, which decides b1 to b7 on the main with no re-check and
-joins the whole secondary for the last step, is beside it. The tests in `tests/test_model.py` hold both to every
-code centre of an ideal array.
+Each array's top carries its own preamp's input device, and each preamp has its own reference sample. Main
+decisions (D1, D2, D4, ..., D12) compare `tm` with `ref`, re-checks (D3, D5, ..., D11) compare `ts` with `refs`,
+and D13 compares the joined tops with the mean of `ref` and `refs`, because the latch then sees the sum of both
+preamps. Each path has its own trip point, applied at its own decisions, and D13 takes the mean of the two. A trip
+point reaches each decision divided by that step's charge-sharing factor. Comparator noise is drawn anew at every
+decision with the noise of one preamp, and at D13 with that of the two averaged, 1/sqrt(2) of it.
+
+What matters most is the difference between the two trip points. Near each of the nodes N1 to N5 the next
+main decision toggles, so the re-check on `ts` settles those transitions with the secondary's trip point while
+every other transition takes the main's. A difference between the paths therefore widens the codes on one side
+of N1 to N5 and narrows those on the other, by the difference over the re-check's charge-sharing factor. In the
+plain search D8 takes half the difference at every other code.
+
+The search is `model/converter.py`, written step for step like `model/search.py` and the controller. The plain
+junction-splitting search on the same array, which decides b1 to b7 on the main with no re-check and joins both
+tops for the last step, is beside it. The tests in `tests/test_model.py` hold both to every code centre of an
+ideal array, hold every threshold exact with a large fixed capacitance on `tm` and `ts`, and check that each
+path's trip point moves its own decisions only.
 
 ## Parameters and where they come from
 
 | Parameter | Block run (`model/blocks.py`, decks in `model/decks/`) | At tt |
 |---|---|---|
-| K and G | AC run of the array's flat netlist, every top net and plate on its own source, every switch off, each top net driven in turn at 1 MHz | `top` 7.42 fF, `tm` 159.7 fF |
-| units per group, switch pairs | read from the same netlist (every cap_mim_m3_1 and every switch on a junction or top gate) | |
+| K and G | AC run of the array's flat netlist, every top net and plate on its own source, every switch off, each top net driven in turn at 1 MHz | `tm` 164.0 fF, `ts` 290.0 fF, `top` 6.9 fF |
+| units per group, switch pairs | read from the same netlist (every cap_mim_m3_1 and every switch on a junction, join or reset gate) | |
 | unit capacitance and mismatch | sixteen 5 um by 5 um units with `.param MC_MM_SWITCH=1`, seeds 11 to 13 | 53.05 fF, 0.089% |
-| comparator trip point | ramp on `inn` of 2.5 mV a strobe through the offset storage, five seeds (21 to 25); the way up strobes between the steps of the way down, so the mean resolves 0.6 mV | sigma near 2 mV |
-| comparator noise and input capacitance | `.noise` and AC of the comparator, its input pair loaded as in a decision | 479 uV rms, 2.09 fF |
-| wire loads on `top` and `ref` | read from the analog top `spice/gist_sar.spice` | `ref` 2 fF |
-| systematic error of each decision | the array with its switches and the comparator on the array row's path to code 127 (`model/decks/array_steps.sp`), less the charge model on the same path | -0.14 to +0.27 LSB |
+| comparator trip points | both tops ramped together over 20 mV about vref at 0.625 mV a strobe through the offset storage, down and up on the main path, then down and up on the secondary after the latch has moved to it in reset; five seeds (21 to 25). Each way up strobes between the steps of its way down, so a trip point lands on a 0.31 mV grid, within 0.16 mV, and the secondary's sweep starts a whole number of cycles after the main's, so both paths share that grid. A path whose seeds all land on one grid point fails the run | sigma 0.34 mV main, 0.93 mV secondary; their difference -0.56 mV mean, 0.78 mV sigma |
+| comparator noise and input capacitance | `.noise` of the main preamp and AC of each of the four inputs, the latch in reset on the main path | 462 uV rms a preamp, 2.07 fF on each input |
+| wire loads on `tm`, `ts`, `ref` and `refs` | read from the analog top `spice/gist_sar.spice`; a missing one fails the run | 2 fF each |
+| systematic error of each decision | the array with its switches and the comparator on the array row's path to code 127 (`model/decks/array_steps.sp`), the join open and the latch moved to the secondary for D3, the residue read on `tm` against `ref` and at D3 on `ts` against `refs`; less the charge model on the same path | -0.06 to +0.30 LSB |
 
 The array netlist is the one that the sign-off simulates (`$SIGNOFF_NETLIST` of a command bench with
 `cell = "sar_array"`, the extracted array). The comparator and the analog top are still schematics, and the
 model reads them from `spice/`, which is the file that the sign-off simulates for them. The comparator's noise is
 an estimate from `.noise` (ngspice's devices are silent in transient), and every output of the model says so.
+The figures at tt above are those of the model bench at tt on 2026-12-25 (extracted array, schematic comparator).
+With them the charge-sharing factor is 0.67 at D1, 0.76 at the D3 re-check and 0.88 at D13 (design review C4).
+
+Each compared top carries its comparator input device and its wire permanently: `tm` and `ts` one preamp input
+each, `ref` and `refs` one reference input each. `top` carries only the join switches and its reset, and it
+counts only at D13.
 
 The systematic error is what the charge model leaves out: the charge of the switches as they open and close, and
 the comparator's kickback. It is measured on one path, D1 to D12 with one re-check (D3). The other re-checks
-(D5, D7, D9, D11) take the error of D3 and D13 takes that of D12, an assumption that no run checks.
+(D5, D7, D9, D11) take the error of D3 and D13 takes that of D12, an assumption that no run checks. At D13 that
+leaves out the join switches' channel charge and the meeting of the two preamps' inputs on the joined tops.
 
-kT/C enters as charge noise of sqrt(kT C) on every group of nets that leaves a reset (each section and `ref` at
-the sampling instant, `top` at every nrst), with C that group's own capacitance. Comparator noise is drawn anew
-at every decision.
+kT/C enters as charge noise of sqrt(kT C) on every group of nets that leaves a reset (each section, `ref` and
+`refs` at the sampling instant, and `top` when its reset opens at D13), with C that group's own capacitance.
+`top` leaves its reset with the charge that it held at vref beside the plates of the cycle before; when its
+reset opens against the moving plates is not modelled, and its coupling to `tm` and `ts` is about 0.1 fF.
+
+The model also leaves out any drift of the stored offsets within a conversion, since the trip points come from
+slow ramps; a link between a path's trip point and the difference between the paths, which are drawn apart; and
+the secondary preamp's own noise, which is taken equal to the main's.
 
 ## Figures
 
 At each corner the model bench (`model/run.py`) draws 200 seeded mismatch samples. Each sample has every unit
-drawn with the measured sigma and a trip point drawn from the measured spread. A ramp of 32 points an LSB from
+drawn with the measured sigma, a main trip point drawn from the spread of the seeds' main trip points, and a
+secondary trip point equal to the main's plus a draw from the spread of the seeds' differences between the two
+paths, so the samples carry the difference that the re-checks and D13 see. A ramp of 32 points an LSB from
 -16 to 272 LSB, without noise, goes through both searches. A sample has no missing code when all 256 codes
 appear; a code narrower than 1/32 LSB counts as missing. The sine of 4096 points on bin 923 (450.7 kHz at
 2 MS/s) at -1 dBFS, with noise, gives the sample's SNDR, and the bench prints the lowest. The ideal 8-bit SNDR
@@ -76,11 +103,15 @@ model without mismatch, noise or kT/C at the same nine inputs, and prints the la
 
 `make mismatch-sweep` runs both searches at 1, 2, 3, 5, 10 and 30 times the kit's unit mismatch at tt and
 prints the switching energy of both searches against a conventional binary array of 256 units
-(`doc/runs/mismatch_sweep_tt.txt`). `make r5` runs the Ctop sweep of design review R5 at ff and the whole
-converter at 63.75 and 192.25 LSB (`doc/runs/r5_ctop_ff.txt`, summary in `doc/runs/r5_ctop_ff.md`).
+(`doc/runs/mismatch_sweep_tt.txt`). `make r5` runs the whole converter at ff at 63.75 and 192.25 LSB and the
+model's record of design review R5 (`doc/runs/r5_ctop_ff.txt`, summary in `doc/runs/r5_ctop_ff.md`). No
+capacitance moves between the arrays any more, so in place of R5's Ctop that record now sweeps the fixed
+capacitance on `tm` and `ts` (Cu/16 to 4 Cu, and as drawn), and says so in its output. Both records in
+`doc/runs/` were made with one comparator node moving between the arrays and have not been run since.
 
-The mismatch sweep of 2026-12-25 (200 samples at each point, the trip point spread and systematic errors as in
-the model bench, no noise) finds no missing code in either search up to three times the kit's sigma (0.27%).
+The mismatch sweep of 2026-12-25 on that earlier structure (200 samples at each point, one trip point spread and
+the systematic errors as in the model bench, no noise) found no missing code in either search up to three times
+the kit's sigma (0.27%).
 
 | Unit sigma | Redundant, no missing code | Plain, no missing code | Missing codes, redundant / plain | Removed |
 |---|---|---|---|---|
