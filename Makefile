@@ -33,9 +33,10 @@ model/decks/unit_cap.sp: model/decks/make_unit_cap.py
 tables:
 	$(PYTHON) tools/sizing_tables.py --out build/tables
 
-# whole converter at tt on the nine code-centre inputs
+# whole converter at tt on the nine code-centre inputs, then one line a conversion from the typical run
 convert: all
 	$(SIGNOFF) sim signoff/gist_sar.toml convert --corner tt
+	cat build/signoff/gist_sar.sim.convert/spec/convert/tt/post.log
 
 # decision thresholds at tt, residue on top at every strobe
 threshold: all

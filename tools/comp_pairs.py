@@ -11,11 +11,16 @@ PAIRS = [("lgpm", "lgnm"), ("lgps", "lgns"), ("dam", "dbm"), ("das", "dbs"), ("l
          ("popm", "ponm"), ("pops", "pons"), ("o2pm", "o2nm"), ("o2ps", "o2ns")]
 QUIET = {"vdda", "vssa", "vbn", "vaz", "inm", "ins", "inrm", "inrs"}
 
+# The latch pairs' source nodes are each their own mirror image, so each is matched against itself: its
+# coupling to one side of a pair against its coupling to the other.
+SELF = ["ltm", "lts"]
+
 # A net that is one side of a pair is taken together with its image, since the two move together until the
 # decision and a mirror image matches them crosswise. For a pair of one path, the other preamp's nets carry
 # a signal of their own, so they are taken alone.
+MIRRORED = PAIRS + [("pcpm", "pcnm"), ("pcps", "pcns"), ("sa", "ra")]
 IMAGE = {}
-for first, second in PAIRS + [("pcpm", "pcnm"), ("pcps", "pcns"), ("sa", "ra")]:
+for first, second in MIRRORED:
     IMAGE[first], IMAGE[second] = second, first
 PREAMPS = {path: {net + path + end for net in ("pop", "pon", "pcp", "pcn", "o2p", "o2n", "lgp", "lgn")
                   for end in ("", "/r")} | {"ptail" + path, "p2t" + path} for path in "ms"}
@@ -79,6 +84,22 @@ def compare(caps, nets, pair, alone):
     return lines, worst
 
 
+def compare_self(caps, nets, net):
+    """As compare, for a net that is its own image: its couplings to the two sides of each pair."""
+    lines = [net, f"  {'pair':24s} {'first':>8s} {'second':>8s} {'diff':>8s}"]
+    worst = (0.0, None)
+    sides = [(first + end, second + end) for first, second in MIRRORED for end in ("", "/r")]
+    for first, second in sorted(sides):
+        a, b = coupling(caps, net, first), coupling(caps, net, second)
+        if not (a or b):
+            continue
+        lines.append(f"  {first + '/' + second:24s} {a:8.3f} {b:8.3f} {abs(a - b):8.3f}")
+        if abs(a - b) > worst[0]:
+            worst = (abs(a - b), f"{first}/{second}")
+    lines.append(f"  worst {worst[0]:.3f} to {worst[1] or '-'}")
+    return lines, worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/extracted/sar_comp.spice")
@@ -110,6 +131,15 @@ def main(argv=None):
         lines, (worst, net) = compare(lumped, nets, pair, alone)
         print("\n".join(lines) + "\n")
         summary.append(f"{pair[0] + '/' + pair[1]:12s} {worst:6.3f}  {net or '-'}")
+        mismatch = max(mismatch, worst)
+
+    for net in SELF:
+        if net not in nets:
+            print(f"comp_pairs: {args.netlist}: no net {net}", file=sys.stderr)
+            return 1
+        lines, (worst, pair) = compare_self(lumped, nets, net)
+        print("\n".join(lines) + "\n")
+        summary.append(f"{net:12s} {worst:6.3f}  {pair or '-'}")
         mismatch = max(mismatch, worst)
 
     print("\n".join(summary))

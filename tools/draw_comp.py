@@ -7,6 +7,7 @@ import re
 
 import gdstk
 
+TAIL_COPIES = 18      # copies of sar_bias xmn1 in each first-stage tail
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
     "hvtp": (78, 44), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "npc": (95, 20),
@@ -999,15 +1000,15 @@ def floor_plan(devices, image):
 
     # input pairs and tails at the array's edge
     # Each input has a strip of its own, the tops left of the axis and the references right of it; the output
-    # offset storage takes out the pair's offset, so it needs no common centroid. Nine tail copies have no
+    # offset storage takes out the pair's offset, so it needs no common centroid. The tail copies have no
     # mirror image, so the main tail stands left, between the two tops, and the secondary's right.
-    tails = [f"xmtailm{k}" for k in range(1, 10)]
+    tails = [f"xmtailm{k}" for k in range(1, TAIL_COPIES + 1)]
     inputs = [strip("ptailm pcpm ptailm", "xmin2m xmin2m"),
-              strip(" ".join(["ptailm", "vssa"] * 5), " ".join(tails), tails),
+              strip(" ".join(["ptailm", "vssa"] * (TAIL_COPIES // 2) + ["ptailm"]), " ".join(tails), tails),
               strip("ptails pcps ptails", "xmin2s xmin2s")]
     pack(inputs, -1.0, -1, gap=2.5)
-    tails = [f"xmtails{k}" for k in range(1, 10)]
-    twin = facing(inputs[1], strip(" ".join(["vssa", "ptails"] * 5), " ".join(tails), tails))
+    tails = [f"xmtails{k}" for k in range(1, TAIL_COPIES + 1)]
+    twin = facing(inputs[1], strip(" ".join(["vssa", "ptails"] * (TAIL_COPIES // 2) + ["vssa"]), " ".join(tails), tails))
     # The tails sit lower, their tops level with the pairs', so that the tops' spines grow no longer.
     level = devices["xmin2m"]["w"] / 2 + inputs[0].head_y + inputs[0].head / 2
     for tail in (inputs[1], twin):
@@ -1068,11 +1069,13 @@ def floor_plan(devices, image):
     pack(left, core[0].x, -1, previous=core[0])
     rows.append(Row("latch_p", core + mirror_half(left), flip=True, matched=True))
 
-    # n-channel latch row: clock device on the axis, then each path's pair with its select device outside
-    # it, main path inside
+    # n-channel latch row: clock device on the axis, then each path's pair with its drain select outside it
+    # and its source select inside, main path inside
+    # A source select is its own image, so each takes one finger on either side, and its source node stays
+    # between the pair and the select.
     core = centred([strip("ltail vssa ltail", "xmlt xmlt")])
-    left = [strip("da dam ltail", "xmls1m xmli1m"), strip("la da", "xmln1"), strip("da das ltail", "xmls1s xmli1s"),
-            strip("sa vssa", "xmsan")]
+    left = [strip("ltm ltail", "xmlcm"), strip("da dam ltm", "xmls1m xmli1m"), strip("la da", "xmln1"),
+            strip("lts ltail", "xmlcs"), strip("da das lts", "xmls1s xmli1s"), strip("sa vssa", "xmsan")]
     pack(left, core[0].x, -1, previous=core[0])
     rows.append(Row("latch_n", core + mirror_half(left), matched=True))
 

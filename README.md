@@ -13,32 +13,37 @@ Analog-to-Digital Converters", Sections II and III).
 ```
  vin ─[sar_bootstrap]─ vbus, vg ─┐                       vref (1.2 V, also the top-plate reset level)
                                  ▼                          │
- lvl[56:0] ─▶ [sar_drivers] ─▶ 57 bottom plates ─▶ [sar_array]  main M1..M7 ─ stm ─┐
- trk rst jm js ─▶            ─▶ top-switch gates ─▶            secondary S1..S6 ─ sts ┼─ top ─▶ [sar_comp] ─ q ─▶ sar_ctrl
- stm sts nrst                                                  ref sample cap ───────── ref ─▶    ▲ vbn, clk, cen, rst, pda
-                                                                                   [sar_bias] ─ vbn ┘ ◀─ pda
+ lvl[56:0] ─▶ [sar_drivers] ─▶ 57 bottom plates ─▶ [sar_array]  main M1..M7 ─── tm ──┬─────────▶ [sar_comp] ─ q ─▶ sar_ctrl
+ trk rst jm js ─▶            ─▶ junction, reset,               secondary S1..S6 ─ ts ─┼─────────▶  main and
+ stm sts                        join gates                     join (D13) tm─top─ts ┘            secondary
+                                                               ref, refs sample caps ─ ref, refs ▶ preamps
+                                                                                   [sar_bias] ─ vbn ─▶ ▲ clk cen rst stm_b sts_b
  sar_ctrl (SystemVerilog, in ngspice through d_cosim): clk rst_n pd q ─▶ lvl trk rst jm js stm sts nrst cen pda dout[7:0] dvalid
 ```
 
 | Block | File | What it is |
 |---|---|---|
 | sar_bootstrap | `spice/sar_bootstrap.spice` | Bootstrapped thin-oxide NMOS switch, bulk on vbus, vbus parked at vssa outside tracking |
-| sar_array | `spice/sar_array.spice` (from `tools/gen_array.py`), layout from `tools/draw_array.py` | 256 cap_mim_m3_1 units in sections M1..M7 and S1..S6, the `ref` sample cap, lvt top-side switches, drawn common-centroid with a dummy ring |
-| sar_drivers | `spice/sar_drivers.spice` (from `tools/gen_drivers.py`) | 57 bottom-plate drivers of 5 devices, shared break-before-make, top-switch sequencer |
-| sar_comp | `spice/sar_comp.spice` | NMOS preamp with output offset storage (while `rst` is high), StrongARM latch, output latch, RC strobe delay gated by `cen` |
+| sar_array | `spice/sar_array.spice` (from `tools/gen_array.py`), layout from `tools/draw_array.py` | 256 cap_mim_m3_1 units in sections M1..M7 and S1..S6, the `ref` and `refs` sample caps, lvt top-side switches, the D13 join, drawn common-centroid with a dummy ring |
+| sar_drivers | `spice/sar_drivers.spice` (from `tools/gen_drivers.py`) | 57 bottom-plate drivers of 5 devices, shared break-before-make, comparator path select and D13 join sequencer |
+| sar_comp | `spice/sar_comp.spice`, layout from `tools/draw_comp.py` | Two NMOS preamps of two stages, one on `tm` against `ref` and one on `ts` against `refs`, each with output offset storage (while `rst` is high) on the gates of its own input pair of one StrongARM latch, path select in the pairs' drains, output latch, RC strobe delay gated by `cen` |
 | sar_bias | `spice/sar_bias.spice` | Beta multiplier with a res_high_po resistor, start-up and power-down |
 | sar_ctrl | `rtl/sar_ctrl.sv` | Redundant search, sampling instant, top-switch sequence, power-down synchroniser |
 | gist_sar | `spice/gist_sar.spice` (from `tools/gen_top.py`) | Analog top with estimated wire loads outside the array and the controller through d_cosim |
 | model | `model/` (`doc/model.md`) | Charge model of the array and both searches, with parameters from block runs at each corner |
 | flow | `flow/` (`doc/runs/flow.md`) | The controller through the stock OpenROAD flow on sky130_fd_sc_hd |
 
-The array is the one drawn block. `make gds` writes `build/gds/sar_array.gds`; its own sign-off
-(`signoff/sar_array.toml`) extracts it with Magic, and `make extract` writes Magic's netlist and the one that the
-whole converter simulates, with the couplings under 0.1 fF between two bottom plates moved to ground, next to the
-other blocks' schematics. Its floor plan, shielding and the capacitance of every top are in
-`doc/array_coupling.md`. The drawn cell is 44,267 um² (`sar_array.area_um2`).
+The array and the comparator are drawn. `make gds` writes `build/gds/sar_array.gds` and `make comp-gds`
+`build/gds/sar_comp.gds`; their own sign-offs (`signoff/sar_array.toml`, `signoff/sar_comp.toml`) extract them
+with Magic. `make extract` writes the array's netlist that the whole converter simulates, with the couplings
+under 0.1 fF between two bottom plates moved to ground, and the whole converter's sign-off extracts the
+comparator itself. The array's floor plan, shielding and the capacitance of every top are in
+`doc/array_coupling.md`. The drawn array is 44,009 um² (`sar_array.area_um2`) and the comparator 5,877 um²
+(`sar_comp.area_um2`). The comparator is drawn as mirror images about one axis, the main path on the left and
+the secondary on the right, with each input pair ABBA with dummies; `make comp-pairs` prints the largest
+difference between the couplings of the two sides of any matched pair in its extraction (0.048 fF).
 
-![sar_array as drawn](doc/sar_array.png)
+![sar_array as drawn](doc/sar_array.png) ![sar_comp as drawn](doc/sar_comp.png)
 
 Pins of `gist_sar`: vdda, vssa, dvdd, dvss, vref, vin, clk, rst_n, pd, dout0..dout7, dvalid. A code is on dout
 while dvalid is high, one cycle after its conversion ends.
@@ -156,16 +161,21 @@ make test      # pytest, the controller bench and reset test, and signoff run on
 `make test` is the project's test command and what `.ci/run` runs after building from source. Its sign-off runs
 take about 94 CPU-minutes (Results, Sign-off time).
 
-`make convert` prints one line a conversion (`input 8: 153.50 LSB gives code 153 ...`), the re-checks of every
-conversion and the fitted figures, for the typical run and five mismatch samples.
+`make convert` prints the figures of the typical run and of five mismatch samples, and then one line a
+conversion of the typical run (`input 8: 153.50 LSB gives code 153 ...`), the re-checks of every conversion and
+the fitted figures. The same lines of each mismatch sample are in
+`build/signoff/gist_sar.sim.convert/spec/convert/tt_sample_N/post.log`.
 
 Other targets: `make gds` (the drawn array), `make extract` (its extraction, both netlists in build/extracted), `make array-png` (its picture in `doc/sar_array.png`), `make
-threshold` (every decision's threshold at tt), `make tables` (gm/ID, Ron and delay tables into build/tables),
+comp-gds`, `make comp-png` and `make comp-pairs` (the drawn comparator, its picture in `doc/sar_comp.png`, and
+the coupling mismatch of its matched pairs), `make
+threshold` (every decision's threshold and the transitions at tt), `make tables` (gm/ID, Ron and delay tables into build/tables),
 `make netlists` (regenerates the typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`,
 `make residue` (the residue on `top` at every strobe at ss, recorded in `doc/runs/residue_ss.txt`), and `make
 wake`, `make power`, `make pd` for single whole-converter runs. Targets that run ngspice directly put the kit's
 `.spiceinit` beside the deck. The model has `make model` and `make agree` (one run each at tt), `make r5` and
-`make mismatch-sweep` (records in `doc/runs/`), and `make datasheet-plots`, which needs matplotlib
+`make mismatch-sweep` (records in `doc/runs/`, made with one comparator node moving between the arrays and not
+run since the top side changed), and `make datasheet-plots`, which needs matplotlib
 (`python3 -m pip install matplotlib`, not needed by CI) and writes `doc/plots/`. `make flow` runs the controller
 through the OpenROAD flow.
 
@@ -174,23 +184,25 @@ through the OpenROAD flow.
 | Bench | What it prints |
 |---|---|
 | convert | the nine codes, re-checks per conversion, code_error_lsb, offset_lsb, gain_error_pct |
-| threshold | every decision's threshold error against its node from the residue on `top` at each strobe, with each step's own attenuation, for seven inputs 0.25 LSB from transitions; thr_spread_lsb is the largest departure from the common offset |
+| threshold | two runs of nine conversions: every decision's threshold error against its node from the residue on `tm` (against `ref`) or `ts` (against `refs`) at each strobe, with each step's own attenuation; thr_spread_lsb is the largest departure from the common offset; transition_error_lsb the same for the transitions at the multiples of 16 LSB and at 8, 127, 128, 129 and 248 LSB, each read at the last decision that tests its node in a code-centre conversion (a wrong code there fails it) |
 | wake | wake_us from power-down release (bias nodes at their power-down levels) to the first code that stays within 1 LSB |
 | power | power_uw and each block's share, over four conversions of a full-scale 0.45 MHz sine |
 | pd | idd_ua in power-down with the clock running, after code 255 and after code 0, per block |
 | startup | settle_us, tail_ua and bias_ua of the bias loaded by the preamp |
-| comp_decide, comp_noise, comp_offset | decision and strobe time, kickback, noise (an estimate from .noise), input capacitance, trip point |
+| comp_decide, comp_noise, comp_offset | decision and strobe time, kickback, noise (an estimate from .noise), capacitance on each top, trip point of each path |
 | boot_ron, leg_track | switch resistance and device stress, bottom-plate error at the sampling instant |
 | drivers_leak, drivers_seq | driver leakage in power-down, top-switch sequence gaps and time |
 | array_threshold (`signoff/sar_array.toml`) | the array alone on its extracted netlist, driven through 100 ohm legs: worst threshold error of D1 to D12 |
+| comp_noise (`signoff/sar_comp.toml`) | the comparator alone on its extracted netlist: capacitance on each top input |
 | ctrl_bench, ctrl_reset | controller failures against the search model, unknown outputs after reset |
 | model | the parameters it took from its own block runs at the corner, then nmc_yield_pct and nmc_yield_plain_pct over 200 mismatch samples and the lowest sndr_db (`doc/model.md`) |
-| agree | the convert deck on the extracted array at tt beside the model at the same nine inputs, code_diff_max |
+| agree | the convert and threshold decks on the extracted array at tt beside the model at the same inputs, code_diff_max and transition_diff_max |
 | flow | the controller through the stock OpenROAD flow: setup_slack_ns, hold_slack_ns, route_violations (`doc/runs/flow.md`) |
 
 Runs recorded outside sign-off are in `doc/runs/`, each with the command that made it: the corner crossings
 (`crossings.md`), the D12 strobe sweep at ss (`r2_strobe_sweep_ss.md`), power-down in cycle 14 at ss
 (`r7_pd_cycle14_ss.md`), the faster transient settings checked against the old ones
 (`residue_settings_ss.md`), the model's mismatch sweep (`mismatch_sweep_tt.txt`) and the Ctop sweep of design
-review R5 beside the whole converter at ff (`r5_ctop_ff.md`). The design review and its tests are in `doc/design_review.rst`, and the failures met
+review R5 beside the whole converter at ff (`r5_ctop_ff.md`), and the leakage of each top over its longest
+hold at every locked corner (`top_leak.md`). The design review and its tests are in `doc/design_review.rst`, and the failures met
 while designing in `doc/design_notes.md`.

@@ -238,8 +238,9 @@ reset (`tr_b`) from the controller's `stm` and `sts`, and the comparator takes `
 selects.
 
 Both preamps run all the time, so an input device never changes its operating point under a floating top.
-Each stores its own output offset while `rst` is high, on capacitors whose latch-side plates are the gates of
-its own input pair in the StrongARM latch. The pairs share the latch's regeneration devices and clock tail.
+Each has two resistively loaded stages (gains 5.7 and 3.3 at tt) and stores the output offset of both while
+`rst` is high, on capacitors whose latch-side plates are the gates of its own input pair in the StrongARM
+latch and are held on `vaz` (vref) meanwhile. The pairs share the latch's regeneration devices and clock tail.
 Select devices in each pair's drains pick the path while the latch is in reset, so the latch's own offset
 is common to both paths. At D13 both pairs are selected and the latch sees the sum of the two preamps. The
 sum is the joined level even while the join is still settling, because the two halves carry equal charge
@@ -257,14 +258,14 @@ shown the comparator's own mechanisms (the failures below), not before any simul
 | The join node meeting the tops at D13 | D13 | 0 at the threshold | `top` arrives at vref, where both tops are at the threshold |
 | Channel charge of the two join switches | D13 | 0.03 | 2 x 0.94 fC into 13.6 pF at tt, 11.6 pF at ff |
 | Reset, park and junction charges of the array with 4 fF of comparator and wire on each top and reference | D1 to D12 | 0.10 to 0.18 spread | the array alone on its extracted netlist (`array_threshold`): 0.136, 0.104, 0.180 and 0.146 LSB at tt, ss, ff and ff_low |
-| Comparator offset difference between the paths, nominal | re-checks against main decisions | 0.001 | `comp_offset` without mismatch: -0.10 mV on both paths at tt (slow ramp, 0.3 mV a strobe) |
+| Comparator offset difference between the paths, nominal | re-checks against main decisions | 0.1 | symmetric schematic; `comp_offset` without mismatch puts both paths within its 1.2 mV step, and the drawn comparator within 0.6 mV |
 | The other preamp's state seen through a shared reference | every decision | 0 | one reference capacitor a preamp; a shared `ref` moved by up to 1.5 mV (0.3 LSB) |
 | Latch memory of the last decision or path | every decision | 0 | pair drains reset with the latch; see the failures below |
 | Total spread | | 0.13 to 0.21 | against the thresholds row's 0.25 LSB |
 
-The per-sample path difference is not in this table because the thresholds row is nominal. Over the five
-seeds of `comp_offset` the paths differ by -1.8 to +3.6 mV at tt, which the model of errors and noise draws for
-each mismatch sample.
+The per-sample path difference is not in this table because the thresholds row is nominal. The model of errors
+and noise draws it for each mismatch sample from the five seeds of its own trip-point deck (0.78 mV sigma at tt
+with the two-stage preamps).
 
 Threshold runs of the whole converter (schematic comparator, extracted array, `signoff sim
 signoff/gist_sar.toml threshold --corner C`) gave 0.144 LSB at tt, with transition_error_lsb 0.165 LSB. At
@@ -310,6 +311,31 @@ device on the latch clock.
 state of the preamp whose top was far from it (ts parked at -96 LSB saturates the secondary preamp): `ref`
 moved by up to 1.5 mV between decisions, and D1 and D4 read +0.30 and -0.32 LSB. Each preamp now has its own
 two-unit reference capacitor, so a path's own state only scales its residue and is zero at its threshold.
+
+**One gain stage left the paths 1.5 mV apart.** With its own latch pair for each path, each path's residual
+offset is that pair's offset over the preamp's gain and the storage's coupling (about 4.6), so the five seeds of
+`comp_offset` put the secondary 1.5 mV sigma from the main (-3.0 to +0.6 mV). That difference widens the codes
+on one side of each re-checked transition, and the model found no missing code in only 86% of its samples at tt
+with an SNDR of 37.7 dB. Each path now has a second resistively loaded stage, gain 3.3, ahead of its storage,
+and the seeds put the paths within the bench's 1.2 mV step of each other. A first second stage of gain 6 with
+its storage plates held on its own output moved a plate past vdda whenever the stored offset and the signal
+added up; the plate's storage switch then conducted and the plates drifted by up to 0.5 V. The stage's swing is
+now 0.45 V and every plate is held on `vaz` (vref) while `rst` is high, which keeps the plates between 0.8 and
+1.6 V.
+
+**Strobe and decision on the drawn comparator.** The first extraction put the strobe 2.3 ns later at tt and 3.7 ns
+at ss, and 13 fF of wiring on `la` and `lb` slowed the decision to 1.9 and 3.0 ns, so at ss q settled after
+31.4 ns, past the next rising edge. The delay resistor is now 31 kohm and its capacitor 67 fF, and the last
+clock buffer is twice as wide. The strobe is at 19.7, 23.1, 18.4 and 19.1 ns at tt, ss, ff and ff_low, q is
+valid by 26.0 ns at ss, and the controller's flow takes that as q's latest arrival.
+
+**The pair left out drew current through its drains.** With only drain selects, the input pair of the path
+left out still had its sources on the clock tail. When the latch fired it drew current through its own drains,
+which the minimum keepers could not hold, so they swung by up to 1 V with the pair's gates up to 1 V apart.
+Through the drawn wiring that swing kicked `da` or `db`, and the drawn comparator decided a 15 mV latch input on
+the secondary against its sign (8.5 LSB converted to 7). Keepers 4 um wide held the drains and fixed the codes,
+but the pair's current then took the comparator from 106 to 159 uW and more. Each pair now also has a source
+select to the clock tail, so the pair left out carries no current and minimum keepers hold its drains.
 
 **D13 read on one top.** The threshold bench first read D13 on `tm` and put it 0.7 LSB off, because the join
 has not settled at the strobe (tm and ts 1.7 LSB apart). What the latch compares is the sum of both preamps,
@@ -364,7 +390,10 @@ line before the header, and the model checks that two seeds give different unit 
 and every seed came out on that grid (-2.49, 1.22, -1.25, 1.24 and 1.25 mV at ss), coarse against a spread of
 about 2 mV. The way up now starts half a cycle after the way down, so its strobes fall between the other's and
 the mean resolves a quarter of a step, 0.6 mV at 2.5 mV a strobe. A 0.1 ns step limit instead of 40 ps moved a
-trip point by 0.6 mV and was not taken.
+trip point by 0.6 mV and was not taken. With the two-stage comparator every main-path seed then landed on one
+grid point and the spread read 0.00 mV, so the deck now ramps 20 mV at 0.625 mV a strobe (a 0.31 mV grid), the
+secondary's sweep starts a whole number of cycles after the main's, and seeds that all land on one point fail
+the run.
 
 **Model module shadowed.** The model's netlist reader was first called `netlist`, the name of a module in
 `tools/`, and the whole pytest run imported the wrong one. It is now `model/array_netlist.py`.
@@ -394,3 +423,8 @@ close to a clock edge from an asynchronous source can leave some flip-flops rese
 The flow gives rst_n a 5 ns input budget and checks removal (doc/runs/flow.md), which only holds for a release
 timed to the clock. A two-stage reset synchroniser would delay the first conversion by two cycles and move every
 whole-converter bench's timing, and was not added. The finding stays open.
+
+**nrst drives nothing.** With a comparator input on each top there is no shared comparator node to reset between
+the arrays, and the drivers make the join node's reset from `stm` and `sts`. The controller still produces
+`nrst` (high in the cycle after a move between the arrays), and in the analog top its bridge drives a net that
+nothing reads. It is left in place until the controller's next change, which also adds the reset synchroniser.

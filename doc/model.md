@@ -60,8 +60,9 @@ path's trip point moves its own decisions only.
 | systematic error of each decision | the array with its switches and the comparator on the array row's path to code 127 (`model/decks/array_steps.sp`), the join open and the latch moved to the secondary for D3, the residue read on `tm` against `ref` and at D3 on `ts` against `refs`; less the charge model on the same path | -0.06 to +0.30 LSB |
 
 The array netlist is the one that the sign-off simulates (`$SIGNOFF_NETLIST` of a command bench with
-`cell = "sar_array"`, the extracted array). The comparator and the analog top are still schematics, and the
-model reads them from `spice/`, which is the file that the sign-off simulates for them. The comparator's noise is
+`cell = "sar_array"`, the extracted array). The model reads the comparator and the analog top from `spice/`, their
+schematics, because a command bench names one cell; the whole-converter benches simulate the drawn comparator's
+extraction. The comparator's noise is
 an estimate from `.noise` (ngspice's devices are silent in transient), and every output of the model says so.
 The figures at tt above are those of the model bench at tt on 2026-12-25 (extracted array, schematic comparator).
 With them the charge-sharing factor is 0.67 at D1, 0.76 at the D3 re-check and 0.88 at D13 (design review C4).
@@ -97,7 +98,19 @@ at that amplitude is 48.9 dB. The bench also writes the codes of the sample with
 datasheet's plots.
 
 The agreement bench (`model/agree.py`) runs the convert deck itself on the extracted array at tt, and the
-model without mismatch, noise or kT/C at the same nine inputs, and prints the largest code difference.
+model without mismatch, noise or kT/C at the same nine inputs, and prints the largest code difference. It also
+runs the threshold deck and reads every transition from its code-centre conversions, each at the last decision
+that tests its node, as the threshold bench does (`benches/threshold_post.py`). The model converts the same
+inputs, reads each decision's error as its residue over its own attenuation less the node's distance from the
+input, plus the systematic error that it adds at that decision, and picks each transition's decision the same
+way. Both sets are taken less their own common offset, and the bench prints the largest distance between them
+(`transition_diff_max`, row `model_transitions`, at most 0.25 LSB at tt).
+
+What the model leaves out, and so cannot show at a transition: the leakage of the tops through their off
+switches (D1 in the design review, 32 LSB a hold at ff_low, far less at the other corners); any settling of a
+section or the join that is not complete at the strobe; the systematic error of the re-checks after D3 and of
+D13, which it borrows; and the comparator's own trip points, which it draws from the seeds but leaves out of
+this comparison, as the transistors' residues do.
 
 ## Records outside sign-off
 
