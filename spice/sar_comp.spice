@@ -7,7 +7,7 @@
 * input device meets a top at a new level. Both preamps run at all times, each against its own
 * reference sample capacitor. The cascode gates sit on vdda because no second bias line reaches the block.
 * That leaves 0.21 V across the cascodes at ff and 0.39 V across the input pair at ss.
-xmtailm1 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of 18 copies of sar_bias xmn1, 34 uA a preamp at tt
+xmtailm1 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of nine copies of sar_bias xmn1, 17 uA a preamp at tt
 xmtailm2 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 2 of xmtailm1
 xmtailm3 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 3 of xmtailm1
 xmtailm4 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 4 of xmtailm1
@@ -16,25 +16,16 @@ xmtailm6 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xmtailm7 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 7 of xmtailm1
 xmtailm8 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 8 of xmtailm1
 xmtailm9 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 9 of xmtailm1
-xmtailm10 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 10 of xmtailm1
-xmtailm11 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 11 of xmtailm1
-xmtailm12 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 12 of xmtailm1
-xmtailm13 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 13 of xmtailm1
-xmtailm14 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 14 of xmtailm1
-xmtailm15 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 15 of xmtailm1
-xmtailm16 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 16 of xmtailm1
-xmtailm17 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 17 of xmtailm1
-xmtailm18 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 18 of xmtailm1
 xmin1m pcnm inrm ptailm vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.44 um2 for 11 mV pair offset sigma, gm/ID 10 at 8.7 uA/um (L = 0.5 table)
 xmin2m pcpm inm ptailm vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ matched to xmin1m, 2.1 fF on the main top
 xmc1m ponm vdda pcnm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ removes the Miller capacitance and shields the top from the latch
 xmc2m popm vdda pcpm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xmc1m
-xrl1m vdda ponm vssa sky130_fd_pr__res_high_po_0p35 l=30 $ 31 kohm, 0.55 V drop, gain 5 at tt, 0.8 ns pole so a saturated stage recovers within 6 ns
-xrl2m vdda popm vssa sky130_fd_pr__res_high_po_0p35 l=30 $ matched to xrl1m
+xrl1m vdda ponm vssa sky130_fd_pr__res_high_po_0p35 l=61 $ 62 kohm, 0.6 V drop, gain 6.1 at tt
+xrl2m vdda popm vssa sky130_fd_pr__res_high_po_0p35 l=61 $ matched to xrl1m
 xcl1m ponm vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, a 1.3 ns pole that bounds the noise
 xcl2m popm vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcl1m
 
-xmtails1 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of 18 copies of sar_bias xmn1, 34 uA a preamp at tt
+xmtails1 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of nine copies of sar_bias xmn1, 17 uA a preamp at tt
 xmtails2 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 2 of xmtails1
 xmtails3 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 3 of xmtails1
 xmtails4 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 4 of xmtails1
@@ -43,21 +34,12 @@ xmtails6 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xmtails7 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 7 of xmtails1
 xmtails8 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 8 of xmtails1
 xmtails9 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 9 of xmtails1
-xmtails10 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 10 of xmtails1
-xmtails11 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 11 of xmtails1
-xmtails12 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 12 of xmtails1
-xmtails13 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 13 of xmtails1
-xmtails14 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 14 of xmtails1
-xmtails15 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 15 of xmtails1
-xmtails16 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 16 of xmtails1
-xmtails17 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 17 of xmtails1
-xmtails18 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 18 of xmtails1
 xmin1s pcns inrs ptails vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.44 um2 for 11 mV pair offset sigma, gm/ID 10 at 8.7 uA/um (L = 0.5 table)
 xmin2s pcps ins ptails vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ matched to xmin1s, 2.1 fF on the secondary top
 xmc1s pons vdda pcns vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ removes the Miller capacitance and shields the top from the latch
 xmc2s pops vdda pcps vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xmc1s
-xrl1s vdda pons vssa sky130_fd_pr__res_high_po_0p35 l=30 $ 31 kohm, 0.55 V drop, gain 5 at tt, 0.8 ns pole so a saturated stage recovers within 6 ns
-xrl2s vdda pops vssa sky130_fd_pr__res_high_po_0p35 l=30 $ matched to xrl1s
+xrl1s vdda pons vssa sky130_fd_pr__res_high_po_0p35 l=61 $ 62 kohm, 0.6 V drop, gain 6.1 at tt
+xrl2s vdda pops vssa sky130_fd_pr__res_high_po_0p35 l=61 $ matched to xrl1s
 xcl1s pons vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, a 1.3 ns pole that bounds the noise
 xcl2s pops vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcl1s
 

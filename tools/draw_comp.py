@@ -7,7 +7,7 @@ import re
 
 import gdstk
 
-TAIL_COPIES = 18      # copies of sar_bias xmn1 in each first-stage tail
+TAIL_COPIES = 9       # copies of sar_bias xmn1 in each first-stage tail
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
     "hvtp": (78, 44), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "npc": (95, 20),
@@ -1004,11 +1004,11 @@ def floor_plan(devices, image):
     # mirror image, so the main tail stands left, between the two tops, and the secondary's right.
     tails = [f"xmtailm{k}" for k in range(1, TAIL_COPIES + 1)]
     inputs = [strip("ptailm pcpm ptailm", "xmin2m xmin2m"),
-              strip(" ".join(["ptailm", "vssa"] * (TAIL_COPIES // 2) + ["ptailm"]), " ".join(tails), tails),
+              strip(" ".join((["ptailm", "vssa"] * TAIL_COPIES)[:TAIL_COPIES + 1]), " ".join(tails), tails),
               strip("ptails pcps ptails", "xmin2s xmin2s")]
     pack(inputs, -1.0, -1, gap=2.5)
     tails = [f"xmtails{k}" for k in range(1, TAIL_COPIES + 1)]
-    twin = facing(inputs[1], strip(" ".join(["vssa", "ptails"] * (TAIL_COPIES // 2) + ["vssa"]), " ".join(tails), tails))
+    twin = facing(inputs[1], strip(" ".join((["vssa", "ptails"] * TAIL_COPIES)[:TAIL_COPIES + 1]), " ".join(tails), tails))
     # The tails sit lower, their tops level with the pairs', so that the tops' spines grow no longer.
     level = devices["xmin2m"]["w"] / 2 + inputs[0].head_y + inputs[0].head / 2
     for tail in (inputs[1], twin):
