@@ -175,8 +175,9 @@ described in the design notes, Top side.
      - serious
      - ``xstm`` and ``xsts`` join ``tm`` and ``ts`` through ``top`` at D13, and the latch takes both preamps
        with their own stored offsets there. The comparator is drawn (``tools/draw_comp.py``,
-       ``signoff/sar_comp.toml``); its first extraction decided wrong after a change of path and is not yet in
-       the whole converter (``signoff/pending``).
+       ``signoff/sar_comp.toml``, PASS); on its extraction the secondary preamp did not recover from saturation
+       by the D3 strobe, so the whole converter still simulates the comparator's schematic
+       (``signoff/pending``).
      - Codes 0 and 255 and the transitions at 127 to 129 through the D13 join: the ``transitions`` row (127.5
        and 128.5 LSB), ``convert`` at every corner; ``sar_comp`` sign-off.
    * - E4
@@ -185,7 +186,9 @@ described in the design notes, Top side.
      - serious
      - At most 120 CPU-minutes for the whole ``.ci/run``, each bench's CPU recorded, whole-converter runs of
        at most 5 simulated us, the transitions from the threshold run plus one more run of 4.55 us a corner.
-     - The README's sign-off time table (CPU of every bench and of the whole ``.ci/run``).
+     - The README's sign-off time table (CPU of every bench and of the whole ``.ci/run``): 127.9 CPU-minutes
+       and 26 minutes of wall time on 8 cores for 776aa51, over the ceiling and open in ``signoff/pending``
+       (``ci_cpu``).
    * - E5
      - Leakage was budgeted per device, while a top has up to eight off switches leaking alike, and gates
        driven above vdda are no way out at ff where vdda is already the oxide limit.

@@ -3,7 +3,7 @@
 gist-sar is an 8-bit, 2 MS/s single-ended SAR ADC hard macro on SKY130 for the I or Q baseband of a
 duty-cycled radio receiver. It converts 0 to 1.2 V (the reference) in 16 cycles of a 32 MHz clock, sleeps in
 power-down between packets and gives good codes well within 2 us of waking. The capacitor DAC is a dual
-junction-splitting array: each decision joins one more section to the comparator node instead of recharging the
+junction-splitting array: each decision joins one more section to its half's top instead of recharging the
 array, and a secondary half re-checks the early decisions with twice the capacitance that made them (Lee and Park,
 "Capacitor Array Structure and Switching Control Scheme to Reduce Capacitor Mismatch Effects for SAR
 Analog-to-Digital Converters", Sections II and III).
@@ -38,10 +38,11 @@ The array and the comparator are drawn. `make gds` writes `build/gds/sar_array.g
 with Magic. `make extract` writes the array's netlist that the whole converter simulates, with the couplings
 under 0.1 fF between two bottom plates moved to ground, and the whole converter's sign-off extracts the
 comparator itself. The array's floor plan, shielding and the capacitance of every top are in
-`doc/array_coupling.md`. The drawn array is 44,009 um² (`sar_array.area_um2`) and the comparator 5,877 um²
-(`sar_comp.area_um2`). The comparator is drawn as mirror images about one axis, the main path on the left and
-the secondary on the right, with each input pair ABBA with dummies; `make comp-pairs` prints the largest
-difference between the couplings of the two sides of any matched pair in its extraction (0.048 fF).
+`doc/array_coupling.md`. The drawn array is 44,009 um² (`sar_array.area_um2`) and the comparator 5,848 um²
+(`sar_comp.area_um2`). The comparator is drawn as mirror images about one axis, each matched pair's two sides on
+either side of it, the main path nearer the axis and the secondary outside it, with dummies at the ends of every
+matched strip; `make comp-pairs` prints the largest difference between the couplings of the two sides of any
+matched pair in its extraction (0.012 fF).
 
 ![sar_array as drawn](doc/sar_array.png) ![sar_comp as drawn](doc/sar_comp.png)
 
@@ -52,95 +53,102 @@ while dvalid is high, one cycle after its conversion ends.
 
 The datasheet (`doc/datasheet.md`) gives every figure of the specification with its limit, its value at each
 corner, its source and its run, with plots of the model's DNL, INL and spectrum, the wake-up, power by block and
-the drawn array. The figures below come from `signoff run -j 4 signoff/gist_sar.toml` and `signoff run -j 4
-signoff/sar_array.toml` on this project's sources, run on 2026-12-25 on an 8-core machine. In every
-whole-converter bench (convert, threshold, wake, power, pd, agree), in the model's block runs and in leg_track,
-drivers_leak and drivers_seq the array is the extracted layout: Magic's extraction of the drawn array with its
-couplings under 0.1 fF between two bottom plates moved to ground (`make extract`). The bootstrap, drivers,
-comparator and bias are their schematics with estimated wire loads, and the controller runs through d_cosim
-with its outputs 3.9 ns after the clock, the routed controller's figure at ss. The sign-off's table labels a
-bench "on the schematic" as long as any of its blocks is a schematic, so those rows say so even where the array
-is extracted. Rows not met are listed in `signoff/pending`.
+the drawn blocks. The figures below come from the sign-off runs of the clean-clone `.ci/run` of 776aa51 on
+2026-12-25, on an 8-core machine, at the four locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V,
+85 C) and ff_low (ff transistors, 1.62 V, 85 C). In every whole-converter bench (convert, threshold, wake,
+power, pd, agree), in the model's block runs and in leg_track, drivers_leak and drivers_seq the array is the
+extracted layout: Magic's extraction of the drawn array with its couplings under 0.1 fF between two bottom plates
+moved to ground (`make extract`). The comparator is drawn and passes its own sign-off, but the whole converter
+still simulates its schematic (`signoff/pending`), as it does the bootstrap, drivers and bias, with estimated
+wire loads; the controller runs through d_cosim with its outputs 3.9 ns after the clock, the routed
+controller's figure at ss. The sign-off's table labels a bench "on the schematic" as long as any of its blocks is
+a schematic. Rows not met are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Bench | Source |
-|---|---|---|---|---|---|
-| function_tt, code error | within 1 LSB | 0 LSB | tt | convert | transistors, extracted array |
-| code_error | within 1 LSB | 0, 0, 0.89 LSB | tt, ss, ff | convert | transistors, extracted array |
-| code_error_mismatch | within 1 LSB, 5 samples | 0, 0.81, 0.89, 0, 0 LSB | tt | convert | transistors, extracted array |
-| offset error (reported) | none | 0, 0, -0.11 LSB | tt, ss, ff | convert | transistors, extracted array |
-| gain error (reported) | none | 0, 0, -0.001 % | tt, ss, ff | convert | transistors, extracted array |
-| thresholds (the project's own) | within 0.25 LSB | 0.99, 0.90, 1.15 LSB, **not met** | tt, ss, ff | threshold | transistors, extracted array |
-| wake | at most 2 us (stretch 1 us) | 0.570 us, the first code | tt, ss, ff | wake | transistors, extracted array |
-| power | at most 250 uW | 80.1 uW | tt | power | transistors, extracted array |
-| pd_current | at most 2 uA | 0.157 uA | ff | pd | transistors, extracted array |
-| bias_startup | at most 1.5 us | 0.063, 0.071, 0.056 us | tt, ss, ff | startup | transistors |
-| missing_codes, 200 samples | at least 95% | 100% at each corner | tt, ss, ff | model | model |
-| missing_codes_plain (reported) | none | 100% at each corner | tt, ss, ff | model | model |
-| sndr, lowest of 200 samples | at least 45 dB (stretch 47) | 47.21, 47.87, 47.13 dB | tt, ss, ff | model | model |
-| model_agreement | within 1 LSB | 0 LSB | tt | agree | model and transistors |
-| ctrl_bench, ctrl_reset | 0 | 0 failures, 0 unknown outputs | | ctrl_bench, ctrl_reset | logic |
-| flow_setup, flow_hold, flow_routing | at least 0 ns, 0 ns; 0 | 0.000 ns, 0.235 ns; 0 | slow and fast, 5% derate | flow | routed controller |
-| threshold_error of the array alone (the project's own) | within 0.25 LSB | 0.169, 0.205, 0.187 LSB | tt, ss, ff | array_threshold | Magic's extraction |
-| sar_array drc, lvs, pex | pass | SIGNOFF PASS, 44,267 um² | | sar_array.toml | drawn |
-
-The threshold row is open: the charge that `top` carries from one array to the other moves the later
-thresholds, most at D5 after a 64 LSB residue (design notes, Array and Array layout; `doc/runs/r5_ctop_ff.md`).
-The redundant search absorbs it, and the model finds no missing code in either search at any corner. Power at
-tt by block: comparator 44.9 uW, drivers 8.6 uW from vdda and 13.6 uW from vref, bias 7.3, array reference 3.1
-and supply 1.2, bootstrap 1.4. In power-down at ff the bootstrap draws 0.147 uA of the 0.157 uA. The model
-(`doc/model.md`) takes its parameters from its own block runs at each corner; the comparator's trip point over
-five seeds has a sigma of 2.4, 2.0 and 2.9 mV at tt, ss and ff with the output offset storage, and its noise is
-an estimate from `.noise`.
-
-The block benches, held to the architecture's budgets by rows of the project's own (same run):
-
-| Figure | tt | ss | ff | Budget |
+| Row | Limit | Figure (tt, ss, ff, ff_low) | Bench | Source |
 |---|---|---|---|---|
-| comparator decision for 0.25 LSB (ns) | 0.72 | 1.33 | 0.50 | 8 |
-| comparator strobe after the rising edge (ns) | 20.6 | 24.7 | 19.1 | about 20 |
-| comparator noise, estimate from .noise (uV rms) | 480 | 403 | 551 | 600 |
-| comparator capacitance on top (fF) | 2.09 | 2.12 | 2.10 | 2.8 |
-| comparator trip point, five samples (mV) | 0.2, -0.7, -0.7, -3.1, 1.7 | | | within 30 |
-| bootstrap Ron at 1.2 V (ohm) | 69.3 | 70.1 | 74.8 | |
-| largest thin-oxide stress (V) | 2.10 | 1.97 | 2.23 | 1.98, not met |
-| bottom-plate error at the sampling instant (LSB) | 0.0094 | 0.0100 | 0.0105 | 0.25 |
-| driver leakage in power-down (uA) | 0.0003 | 0.0002 | 0.0028 | 0.5 |
-| top-switch sequence, smallest gap (ps) / time (ns) | 272 / 1.85 | 475 / 2.67 | 187 / 1.37 | 150 / 3 |
+| function_tt, code error | within 1 LSB | 0 LSB at tt | convert | transistors, extracted array |
+| code_error | within 1 LSB | 0, 0, 0, 0 LSB | convert | transistors, extracted array |
+| code_error_mismatch | within 1 LSB, 5 samples at tt | 0, 0, 0.78, 0, 0 LSB | convert | transistors, extracted array |
+| offset and gain error (reported) | none | 0 LSB and 0% at every corner | convert | transistors, extracted array |
+| thresholds (the project's own) | within 0.25 LSB | 0.158, 0.110, 0.205, **1.02** LSB | threshold | transistors, extracted array |
+| transitions (the project's own) | within 0.5 LSB | 0.161, 0.153, 0.209, **1.49** LSB | threshold | transistors, extracted array |
+| wake | at most 2 us (stretch 1 us) | 0.570 us, the first code, at every corner | wake | transistors, extracted array |
+| power | at most 250 uW | 139.7 uW at tt | power | transistors, extracted array |
+| pd_current | at most 2 uA | 0.161 uA at ff | pd | transistors, extracted array |
+| bias_startup | at most 1.5 us | 0.109, 0.103, 0.102, 0.084 us | startup | transistors |
+| missing_codes, 200 samples | at least 95% | 100% at every corner | model | model |
+| missing_codes_plain (reported) | none | 100% at every corner | model | model |
+| sndr, lowest of 200 samples | at least 45 dB (stretch 47) | 46.52, 46.37, 46.22, 47.11 dB | model | model |
+| model_agreement | within 1 LSB | 0 LSB at tt | agree | model and transistors |
+| model_transitions (the project's own) | within 0.25 LSB | 0.239 LSB at tt | agree | model and transistors |
+| ctrl_bench, ctrl_reset | 0 | 0 failures, 0 unknown outputs | ctrl_bench, ctrl_reset | logic |
+| flow_setup, flow_hold, flow_routing | at least 0 ns, 0 ns; 0 | 0.000 ns, 0.235 ns; 0 (slow and fast, 5% derate) | flow | routed controller |
+| threshold_error of the array alone (the project's own) | within 0.25 LSB | 0.136, 0.104, 0.180, 0.146 LSB | array_threshold | Magic's extraction |
+| comp_input_cap of the comparator alone (the project's own) | at most 2.8 fF | 2.61, 2.61, 2.65, 2.67 fF | comp_noise | Magic's extraction |
+| sar_array, sar_comp drc, lvs, pex | pass | SIGNOFF PASS for both, 44,009 and 5,848 um² | sar_array.toml, sar_comp.toml | drawn |
 
-The corner crossings (ss at 85 C, ff at 1.62 V and 85 C, and the passives against the transistors) were run once
-outside the sign-off, on the schematic array, and are in `doc/runs/crossings.md`: every block row holds there but
-the bootstrap's stress at ff with resistors and capacitors high (2.24 V); the whole converter gives every code
-right at ss and 85 C, with its thresholds spread by 0.75 LSB, and fails at ff,
-1.62 V and 85 C (code error 3.73 LSB), where the off lvt junction switches leak; both are open in
+The thresholds and transitions are met at tt, ss and ff and open at ff_low, where each top leaks through its off
+lvt switches (32 and 34 LSB over a 62.5 ns hold, `doc/runs/top_leak.md`; design notes, Top side). The nine
+code-centre inputs still read right there. Power at tt by block: comparator 106.4 uW (two preamps of two stages
+each), drivers 6.6 uW from vdda and 13.6 uW from vref, bias 7.3, array reference 3.1 and supply 1.1, bootstrap
+1.4. The model (`doc/model.md`) takes its parameters from its own block runs at each corner, including the trip
+point of each comparator path over five seeds, and its noise is an estimate from `.noise`.
+
+The block benches, held to the architecture's budgets by rows of the project's own (same run, comparator
+schematic):
+
+| Figure | tt | ss | ff | ff_low | Budget |
+|---|---|---|---|---|---|
+| comparator decision for 0.25 LSB (ns) | 0.90 | 1.31 | 0.74 | 0.88 | 8 |
+| comparator strobe after the rising edge (ns) | 18.2 | 20.5 | 17.3 | 17.8 | about 20 |
+| comparator noise of one preamp, estimate from .noise (uV rms) | 462 | 398 | 518 | 517 | 600 |
+| comparator capacitance on each top (fF) | 2.07 | 2.09 | 2.09 | 2.10 | 2.8 |
+| comparator trip point, larger path, five samples at tt (mV) | -0.40, -1.60, -1.00, 0.80, -0.40 | | | | within 30 |
+| largest thin-oxide stress (V) | 2.10 | 1.97 | 2.23 | 1.95 | 1.98, not met |
+| bottom-plate error at the sampling instant (LSB) | 0.0094 | 0.0098 | 0.0102 | 0.0100 | 0.25 |
+| driver leakage in power-down (uA) | 0.0003 | 0.0003 | 0.0030 | 0.0030 | 0.5 |
+| path select and D13 join, smallest gap (ps) / time (ns) | 1033 / 1.53 | 1480 / 2.24 | 770 / 1.14 | 1169 / 1.65 | 150 / 3 |
+
+On the drawn comparator (`signoff sim` with its layout key) the strobe is 19.7, 23.1, 18.4 and 19.1 ns and the
+decision 1.9, 3.0, 1.3 and 1.9 ns, which sets the routed controller's latest q at 26.0 ns.
+
+The corner crossings were run once outside the sign-off and are in `doc/runs/crossings.md`. With one
+comparator input for each array the whole converter at ss and 85 C gives every code right, with thresholds
+spread by 0.155 LSB and transitions by 0.200 LSB. The block rows at the crossings (run before the top side
+changed) all hold but the bootstrap's stress at ff with resistors and capacitors high (2.24 V), which is open in
 `signoff/pending`.
 
 ### Sign-off time
 
-The sign-off's CPU (user plus system time of `signoff run -j 4`, every configuration in `signoff/`), measured on
-the same 8-core machine on 2026-12-25, one run after the other:
+The whole `.ci/run` on a clean clone of 776aa51 (packages, builds, pytest, the controller's benches and the three
+sign-offs, with the sign-off's default of every core), on this 8-core machine on 2026-12-25, took 1,565 s of wall
+time and 7,671 s of CPU (user plus system), 127.9 CPU-minutes. That is over the ceiling of 120 CPU-minutes, so on
+a machine with two cores of this speed CI would take about 64 minutes, and on one three times slower it would not
+fit CI's 120 minutes. gist_sar's spec took 1,121 s of wall time and its three planted faults 391 s; sar_array
+and sar_comp took under a minute together. Before the fourth corner, the split top side and the transition runs
+(3b2c3e7) the same run took 6,167 s of CPU.
 
-| Sources | Configurations | CPU | Wall |
-|---|---|---|---|
-| 7e4c697 (whole converter on the schematic array, no threshold bench, no drawn array) | gist_sar | 4,758 s (79.3 min) | 1,214 s |
-| 61f0e09 (extracted array, threshold bench, the array's own sign-off) | gist_sar, sar_array | 2,182 s (36.4 min) | 614 s |
-| these sources (with the model, the agreement run, the flow and three planted faults) | gist_sar, sar_array | 5,615 s (93.6 min) | 1,893 s |
+CPU of the benches in that run, from ngspice's analysis time of each run and the flow's own count:
 
-gist_sar took 5,543 s of CPU (1,867 s wall) and sar_array 72 s (26 s wall). The new parts are the flow (about
-16 CPU-minutes, most of it the detailed router, `doc/runs/flow.md`), the model bench at three corners (about 3.5
-CPU-minutes a corner, half of it the comparator's trip point over five seeds), the planted comparator fault,
-which runs the model bench again at every corner, and the agreement run (one convert run at tt beside the
-model). That is under the ceiling of 120 CPU-minutes. The whole `.ci/run` on a clean clone of 3b2c3e7
-(packages, builds, pytest, the controller's benches and both sign-offs, with the sign-off's default of every
-core) took 1,367 s of wall time and 6,167 s (103 min) of CPU on the same machine, and ended green with gist_sar
-SIGNOFF OPEN (only boot_stress and thresholds failed, both pending) and sar_array SIGNOFF PASS. On two cores of
-this machine's speed that CI run needs about 52 minutes, inside CI's 120. A machine with two cores that is
-three times slower would need about 2.6 hours, which does not fit; the flow (16 CPU-minutes) and the model
-with its planted fault (about 21) would have to shrink first.
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| convert | tt, five mismatch samples, ss, ff, ff_low | 33.1 |
+| threshold | two transients at each of four corners | 15.9 |
+| flow | one | 13.3 |
+| agree | convert and threshold decks at tt, beside the model | 9.6 for the transistor runs |
+| wake | four corners | 5.5 |
+| power, pd | tt, ff | 2.2 |
+| model | four corners, and once more at tt for the planted comparator fault | no count kept; 8.2 to 8.7 min of wall time a corner on the loaded machine, an upper bound |
 
-The whole converter simulates 508 MOSFETs (68 in the extracted array, whose switches are drawn as fingers of at
-most 4 um, 13 bias, 15 bootstrap, 48 comparator, 364 drivers) and the array's 324 MIM units (64 of them
-dummies); the tt convert run of this sign-off simulated 4.55 us in 170 s of analysis time, about 37 s per
-simulated microsecond, with other runs beside it on the machine. The earlier cut of the whole-converter benches comes from three settings, each checked against the
+The rest went to the block benches, the drawn blocks' DRC, LVS and extraction, the builds, pytest and the
+sign-off's own work. The cuts to come are the convert runs (each whole-converter transient of 4.55 us
+now takes about 220 s, against 170 s before the second preamp) and the model's block runs, which every corner
+repeats.
+
+The whole converter simulates 68 MOSFETs in the extracted array (its switches are drawn as fingers of at most
+4 um), 13 in the bias, 15 in the bootstrap, the comparator's 123 devices and the drivers' 366, and the array's 324
+MIM units (64 of them dummies); the tt convert run of the clean-clone CI simulated 4.55 us in 243 s of analysis
+time, about 54 s per simulated microsecond, with other runs beside it on the machine. The earlier cut of the whole-converter benches comes from three settings, each checked against the
 residue and threshold benches before it was taken (`doc/runs/residue_settings_ss.md`): KLU and a 1 ns step
 limit in the whole-converter decks, `set xtrtol=7` in their control sections (ngspice otherwise lowers its
 truncation-error factor to 1 for the whole circuit because of the bridges), and the bottom-plate couplings
@@ -158,8 +166,8 @@ make convert   # builds the controller and the array and runs the whole converte
 make test      # pytest, the controller bench and reset test, and signoff run on each configuration in signoff/
 ```
 
-`make test` is the project's test command and what `.ci/run` runs after building from source. Its sign-off runs
-take about 94 CPU-minutes (Results, Sign-off time).
+`make test` is the project's test command and what `.ci/run` runs after building from source. The whole
+`.ci/run` takes about 128 CPU-minutes and 26 minutes on 8 cores (Results, Sign-off time).
 
 `make convert` prints the figures of the typical run and of five mismatch samples, and then one line a
 conversion of the typical run (`input 8: 153.50 LSB gives code 153 ...`), the re-checks of every conversion and
@@ -171,7 +179,9 @@ comp-gds`, `make comp-png` and `make comp-pairs` (the drawn comparator, its pict
 the coupling mismatch of its matched pairs), `make
 threshold` (every decision's threshold and the transitions at tt), `make tables` (gm/ID, Ron and delay tables into build/tables),
 `make netlists` (regenerates the typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`,
-`make residue` (the residue on `top` at every strobe at ss, recorded in `doc/runs/residue_ss.txt`), and `make
+`make residue` (the residue on `top` at every strobe at ss, recorded in `doc/runs/residue_ss.txt` with one
+comparator node moving between the arrays; its deck still reads `top` and was not brought over to the new top
+side), and `make
 wake`, `make power`, `make pd` for single whole-converter runs. Targets that run ngspice directly put the kit's
 `.spiceinit` beside the deck. The model has `make model` and `make agree` (one run each at tt), `make r5` and
 `make mismatch-sweep` (records in `doc/runs/`, made with one comparator node moving between the arrays and not
@@ -203,6 +213,8 @@ Runs recorded outside sign-off are in `doc/runs/`, each with the command that ma
 (`crossings.md`), the D12 strobe sweep at ss (`r2_strobe_sweep_ss.md`), power-down in cycle 14 at ss
 (`r7_pd_cycle14_ss.md`), the faster transient settings checked against the old ones
 (`residue_settings_ss.md`), the model's mismatch sweep (`mismatch_sweep_tt.txt`) and the Ctop sweep of design
-review R5 beside the whole converter at ff (`r5_ctop_ff.md`), and the leakage of each top over its longest
-hold at every locked corner (`top_leak.md`). The design review and its tests are in `doc/design_review.rst`, and the failures met
+review R5 beside the whole converter at ff (`r5_ctop_ff.md`), the leakage of each top over its longest hold at
+every locked corner (`top_leak.md`), and the model against the transistors at ff_low (`agree_ff_low.txt`).
+All of them but the last two and the first section of `crossings.md` were made with one comparator node moving
+between the arrays and have not been run again. The design review and its tests are in `doc/design_review.rst`, and the failures met
 while designing in `doc/design_notes.md`.

@@ -3,7 +3,7 @@
 The array `sar_array` is drawn by `tools/draw_array.py` as one flat cell in `build/gds/sar_array.gds`. The script
 takes every device from `spice/sar_array.spice` and the section plan from `tools/gen_array.py`, so a new switch
 in the netlist is placed and wired without a change to the drawing. A new device kind needs one entry in the
-script's list of kinds. The cell is 209 um by 212 um, 44,267 um² (`sar_array.area_um2` of the lvs check).
+script's list of kinds. The cell is 204 um by 215 um, 44,009 um² (`sar_array.area_um2` of the lvs check).
 
 ![sar_array as drawn](sar_array.png)
 

@@ -3,17 +3,17 @@
 gist-sar is an 8-bit, 2 MS/s single-ended SAR ADC hard macro in SKY130 for the I or Q baseband of a
 duty-cycled receiver. It converts 0 to 1.2 V (the reference) in 16 cycles of a 32 MHz clock and sleeps in
 power-down between packets. The capacitor DAC is a dual junction-splitting array of 256 cap_mim_m3_1 units: each
-decision joins one more section to the comparator node, and a secondary half re-checks the early decisions with
+decision joins one more section to its half's top, and a secondary half re-checks the early decisions with
 twice the capacitance that made them (Lee and Park, "Capacitor Array Structure and Switching Control Scheme to
-Reduce Capacitor Mismatch Effects for SAR Analog-to-Digital Converters", Sections II and III). The comparator is
-a preamplifier with output offset storage and a StrongARM latch, and the conversion controller is synthesised
-logic.
+Reduce Capacitor Mismatch Effects for SAR Analog-to-Digital Converters", Sections II and III). Each half's top
+drives its own two-stage preamplifier with output offset storage, both feed one StrongARM latch, and the two
+tops join only for the last decision. The conversion controller is synthesised logic.
 
 Every figure below names its source: the model of errors and noise (`doc/model.md`), the transistors with the
 analog blocks as schematics, or the extracted layout. In every whole-converter figure the array is Magic's
 extraction of the drawn array, and the bootstrap, drivers, comparator and bias are schematics with estimated
-wire loads. Unless a row says otherwise the figures come from `signoff run -j 4 signoff/gist_sar.toml` on
-2026-12-25 (the sources of this document's commit).
+wire loads; the comparator is drawn and extracted in its own sign-off but not yet in these runs. Unless a row
+says otherwise the figures come from the sign-off runs of the clean-clone `.ci/run` of 776aa51 on 2026-12-25.
 
 ## Pins
 
@@ -38,30 +38,39 @@ wire loads. Unless a row says otherwise the figures come from `signoff run -j 4 
 | Reference vref | 1.2 V through at most 10 ohm |
 | Input vin | 0 to 1.2 V through at most 100 ohm |
 | Clock | 32 MHz, 16 cycles a conversion, 2 MS/s |
-| Corners simulated | tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low) |
+| Corners simulated | tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, low), ff_low (ff transistors, 1.62 V, 85 C, low) |
 
 ## Figures of the specification
 
-| Row | Limit | tt | ss | ff | Source | Run |
-|---|---|---|---|---|---|---|
-| Code error against the best-fit line, nine code-centre inputs, no trim | within 1 LSB | 0 LSB | 0 LSB | 0.89 LSB | transistors, extracted array | convert |
-| Code error, five mismatch samples at tt | within 1 LSB | 0, 0.81, 0.89, 0, 0 LSB | | | transistors, extracted array | convert |
-| Offset error before trim (reported) | | 0 LSB | 0 LSB | -0.11 LSB | transistors, extracted array | convert |
-| Gain error before trim (reported) | | 0% | 0% | -0.001% | transistors, extracted array | convert |
-| Power-down release to the first code within 1 LSB | at most 2 us (stretch 1 us) | 0.570 us | 0.569 us | 0.570 us | transistors, extracted array | wake |
-| Analog supply plus reference power at 2 MS/s | at most 250 uW | 80.1 uW | | | transistors, extracted array | power |
-| Supply plus reference current in power-down | at most 2 uA | | | 0.157 uA (85 C) | transistors, extracted array | pd |
-| Samples with no missing code, redundant search, of 200 | at least 95% | 100% | 100% | 100% | model | model |
-| Samples with no missing code, plain junction-splitting search (reported) | | 100% | 100% | 100% | model | model |
-| SNDR, 0.45 MHz at 2 MS/s, lowest of 200 samples | at least 45 dB (stretch 47 dB) | 47.21 dB | 47.87 dB | 47.13 dB | model | model |
-| Model against the transistors, nine code-centre inputs | within 1 code | 0 codes | | | model and transistors, extracted array | agree |
-| Bias start-up from discharged nodes | at most 1.5 us | 0.063 us | 0.071 us | 0.056 us | transistors | startup |
+| Row | Limit | tt | ss | ff | ff_low | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Code error against the best-fit line, nine code-centre inputs, no trim | within 1 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted array | convert |
+| Code error, five mismatch samples at tt | within 1 LSB | 0, 0, 0.78, 0, 0 LSB | | | | transistors, extracted array | convert |
+| Offset error before trim (reported) | | 0 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted array | convert |
+| Gain error before trim (reported) | | 0% | 0% | 0% | 0% | transistors, extracted array | convert |
+| Power-down release to the first code within 1 LSB | at most 2 us (stretch 1 us) | 0.570 us | 0.570 us | 0.570 us | 0.570 us | transistors, extracted array | wake |
+| Analog supply plus reference power at 2 MS/s | at most 250 uW | 139.7 uW | | | | transistors, extracted array | power |
+| Supply plus reference current in power-down | at most 2 uA | | | 0.161 uA (85 C) | | transistors, extracted array | pd |
+| Samples with no missing code, redundant search, of 200 | at least 95% | 100% | 100% | 100% | 100% | model | model |
+| Samples with no missing code, plain junction-splitting search (reported) | | 100% | 100% | 100% | 100% | model | model |
+| SNDR, 0.45 MHz at 2 MS/s, lowest of 200 samples | at least 45 dB (stretch 47 dB) | 46.52 dB | 46.37 dB | 46.22 dB | 47.11 dB | model | model |
+| Model against the transistors, nine code-centre inputs | within 1 code | 0 codes | | | | model and transistors, extracted array | agree |
+| Bias start-up from discharged nodes | at most 1.5 us | 0.109 us | 0.103 us | 0.102 us | 0.084 us | transistors | startup |
 
-The code error at ff and in two of the mismatch samples comes from single codes one away from the others' line (at
-ff, 128.5 LSB gives 127 while the other eight inputs give their ideal codes). The SNDR includes the comparator's
-noise, which is an estimate from `.noise` (480 uV rms at tt, 403 uV at ss, 551 uV at ff), kT/C of every sampled
-group, the trip point spread and the systematic threshold errors of the drawn array. The model's parameters at each
-corner, and how it gets them, are in `doc/model.md`.
+The project's own rows on the transfer function, on the same runs:
+
+| Row | Limit | tt | ss | ff | ff_low | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Every decision's threshold against its node, common offset removed | within 0.25 LSB | 0.158 LSB | 0.110 LSB | 0.205 LSB | **1.02 LSB** | transistors, extracted array | threshold |
+| Transitions at the multiples of 16 LSB and at 8, 127, 128, 129 and 248 LSB, common offset removed | within 0.5 LSB | 0.161 LSB | 0.153 LSB | 0.209 LSB | **1.49 LSB** | transistors, extracted array | threshold |
+| Model's transitions against the transistors' | within 0.25 LSB | 0.239 LSB | | | 1.59 LSB (recorded, `doc/runs/agree_ff_low.txt`) | model and transistors | agree |
+
+At ff_low each top of the array leaks through its off switches (design notes, Top side), which moves the
+thresholds and transitions but leaves the nine code-centre inputs right. The SNDR includes the comparator's
+noise, which is an estimate from `.noise` (462 uV rms a preamp at tt, 398 uV at ss, 518 uV at ff and ff_low),
+kT/C of every sampled group, each path's trip point and the difference between the paths, and the systematic
+threshold errors of the drawn array. The model's parameters at each corner, and how it gets them, are in
+`doc/model.md`.
 
 The controller's figures come from the stock OpenROAD flow on sky130_fd_sc_hd (`flow` bench,
 `doc/runs/flow.md`): setup slack 0.000 ns and hold slack +0.235 ns over the slow and fast corners with a 5%
@@ -69,14 +78,9 @@ derate, no routing violation, and a largest clock-to-output of 3.9 ns at ss, whi
 
 ## Linearity and spectrum
 
-The model at tt, sample 35 of 200 (the one with the median SNDR, 47.88 dB), has a DNL from -0.47 to +0.47 LSB and
-an INL from -0.13 to +0.46 LSB (end-point line, from a ramp of 32 points an LSB without noise). The typical samples
-at ss and ff stay within 0.31 and 0.41 LSB of DNL. The largest DNL steps recur every eight codes; the model's
-systematic threshold errors of the drawn array (0.1 to 0.35 LSB a decision) are part of them, which no run has
-separated. Over the 200 samples at every corner no code is missing with either search. The thresholds row, every
-decision within 0.25 LSB of its level, is not met on the transistors (0.99, 0.90 and 1.15 LSB at tt, ss and ff,
-`threshold` bench); the redundant search absorbs that spread, and the largest part of it, the D5 re-check after a
-large residue, is described in `doc/runs/r5_ctop_ff.md`.
+The plots below are the model's typical sample at tt, the one with the median SNDR of its 200 samples, from
+`make datasheet-plots` on the sources of 776aa51 (DNL and INL from a ramp of 32 points an LSB without noise,
+end-point line). Over the 200 samples at every corner no code is missing with either search.
 
 ![DNL and INL](plots/dnl_inl_tt.png)
 
@@ -93,32 +97,33 @@ from `signoff sim signoff/gist_sar.toml wake --corner tt` on the same sources, w
 
 ## Power
 
-At tt the converter draws 80.1 uW from vdda and vref at 2 MS/s with a full-scale 0.45 MHz sine: comparator
-44.9 uW, drivers 8.6 uW from vdda and 13.6 uW from vref, bias 7.3 uW, array 1.2 uW from vdda and 3.1 uW from
-vref, bootstrap 1.4 uW. The logic supply dvdd is not counted. In power-down at ff and 85 C the whole draws
-0.157 uA, of which the bootstrap takes 0.147 uA.
+At tt the converter draws 139.7 uW from vdda and vref at 2 MS/s with a full-scale 0.45 MHz sine: comparator
+106.4 uW (two preamps of two stages, both running), drivers 6.6 uW from vdda and 13.6 uW from vref, bias 7.3 uW,
+array 1.1 uW from vdda and 3.1 uW from vref, bootstrap 1.4 uW. The logic supply dvdd is not counted. In
+power-down at ff and 85 C the whole draws 0.161 uA.
 
 ![Power by block](plots/power_tt.png)
 
 ## Area
 
-The capacitor array is drawn (`tools/draw_array.py`): 209 um by 212 um, 44,267 um², clean in Magic DRC and
-matched in netgen LVS (`signoff run signoff/sar_array.toml`). The routed controller is 194.9 um square
-(37,969 um² of die, 15,750 um² of cells). The bootstrap, drivers, comparator and bias are not drawn yet, so the
+The capacitor array is drawn (`tools/draw_array.py`), 44,009 um², and so is the comparator
+(`tools/draw_comp.py`), 5,848 um², each clean in KLayout and Magic DRC and matched in netgen LVS
+(`signoff run signoff/sar_array.toml`, `signoff run signoff/sar_comp.toml`). The routed controller is 194.9 um
+square (37,969 um² of die, 15,750 um² of cells). The bootstrap, drivers and bias are not drawn yet, so the
 macro's total area is not known.
 
-![The drawn array](sar_array.png)
+![The drawn array](sar_array.png) ![The drawn comparator](sar_comp.png)
 
 ## Open items
 
-Three figures are not met, each with three recorded attempts in `doc/design_notes.md`, and are listed in
-`signoff/pending`:
+Listed in `signoff/pending`:
 
 - the largest voltage across a thin-oxide device of the bootstrap is 2.23 V at ff against 1.98 V (2.10 V at tt,
-  1.97 V at ss);
-- the project's own thresholds row (0.25 LSB) is at 0.99 to 1.15 LSB;
-- at the crossing ff, 1.62 V and 85 C the whole converter's code error is 3.73 LSB (schematic array,
-  `doc/runs/crossings.md`), from leakage of the lvt junction switches.
+  1.97 V at ss, 1.95 V at ff_low), with three recorded attempts in `doc/design_notes.md`;
+- at ff_low the thresholds (1.02 LSB) and the transitions (1.49 LSB) miss the project's own rows, from leakage
+  of the array's tops, with three recorded attempts on the present top side;
+- the whole converter still simulates the comparator's schematic, because the drawn comparator's secondary
+  preamp does not recover from saturation by the first re-check's strobe.
 
 The controller's rst_n is released into its flip-flops without a synchroniser (design notes, Controller).
 

@@ -337,6 +337,16 @@ the secondary against its sign (8.5 LSB converted to 7). Keepers 4 um wide held 
 but the pair's current then took the comparator from 106 to 159 uW and more. Each pair now also has a source
 select to the clock tail, so the pair left out carries no current and minimum keepers hold its drains.
 
+**The drawn comparator's secondary preamp recovered too slowly (open).** Before the secondary's first re-check
+`ts` sits about 450 mV from `refs`, and its preamp is saturated. On the drawn comparator the first stage's
+output was still 19 mV away from its settled value at the D3 strobe, 6 ns after `ts` had settled, so 127.5 LSB
+converted to 128 at tt, ss and ff (the transitions row failed on that wrong code). A first stage of twice the
+current and half the load recovered in time and met the transitions at tt, ss and ff on the drawn comparator,
+but its gain fell from 5.7 to 4.1 and its noise rose from 425 to 528 uV, so the paths' trip points spread more
+and the model's lowest SNDR at tt fell to 44.6 dB, under the 45 dB row. It was not kept. The whole converter
+simulates the comparator's schematic until a first stage recovers in time at full gain, for example with a
+clamp across its outputs; the drawn cell passes its own sign-off.
+
 **D13 read on one top.** The threshold bench first read D13 on `tm` and put it 0.7 LSB off, because the join
 has not settled at the strobe (tm and ts 1.7 LSB apart). What the latch compares is the sum of both preamps,
 so the bench now reads the mean of the two residues, which equals the settled level.

@@ -54,7 +54,7 @@ path's trip point moves its own decisions only.
 | K and G | AC run of the array's flat netlist, every top net and plate on its own source, every switch off, each top net driven in turn at 1 MHz | `tm` 164.0 fF, `ts` 290.0 fF, `top` 6.9 fF |
 | units per group, switch pairs | read from the same netlist (every cap_mim_m3_1 and every switch on a junction, join or reset gate) | |
 | unit capacitance and mismatch | sixteen 5 um by 5 um units with `.param MC_MM_SWITCH=1`, seeds 11 to 13 | 53.05 fF, 0.089% |
-| comparator trip points | both tops ramped together over 20 mV about vref at 0.625 mV a strobe through the offset storage, down and up on the main path, then down and up on the secondary after the latch has moved to it in reset; five seeds (21 to 25). Each way up strobes between the steps of its way down, so a trip point lands on a 0.31 mV grid, within 0.16 mV, and the secondary's sweep starts a whole number of cycles after the main's, so both paths share that grid. A path whose seeds all land on one grid point fails the run | sigma 0.34 mV main, 0.93 mV secondary; their difference -0.56 mV mean, 0.78 mV sigma |
+| comparator trip points | both tops ramped together over 20 mV about vref at 0.625 mV a strobe through the offset storage, down and up on the main path, then down and up on the secondary after the latch has moved to it in reset; five seeds (21 to 25). Each way up strobes between the steps of its way down, so a trip point lands on a 0.31 mV grid, within 0.16 mV, and the secondary's sweep starts a whole number of cycles after the main's, so both paths share that grid. A path whose seeds all land on one grid point fails the run | sigma 0.14 mV main, 0.44 mV secondary; their difference -0.69 mV mean, 0.46 mV sigma |
 | comparator noise and input capacitance | `.noise` of the main preamp and AC of each of the four inputs, the latch in reset on the main path | 462 uV rms a preamp, 2.07 fF on each input |
 | wire loads on `tm`, `ts`, `ref` and `refs` | read from the analog top `spice/gist_sar.spice`; a missing one fails the run | 2 fF each |
 | systematic error of each decision | the array with its switches and the comparator on the array row's path to code 127 (`model/decks/array_steps.sp`), the join open and the latch moved to the secondary for D3, the residue read on `tm` against `ref` and at D3 on `ts` against `refs`; less the charge model on the same path | -0.06 to +0.30 LSB |
@@ -64,7 +64,7 @@ The array netlist is the one that the sign-off simulates (`$SIGNOFF_NETLIST` of 
 schematics, because a command bench names one cell; the whole-converter benches simulate the drawn comparator's
 extraction. The comparator's noise is
 an estimate from `.noise` (ngspice's devices are silent in transient), and every output of the model says so.
-The figures at tt above are those of the model bench at tt on 2026-12-25 (extracted array, schematic comparator).
+The figures at tt above are those of the model bench at tt in the clean-clone CI run of 776aa51 on 2026-12-25 (extracted array, schematic comparator).
 With them the charge-sharing factor is 0.67 at D1, 0.76 at the D3 re-check and 0.88 at D13 (design review C4).
 
 Each compared top carries its comparator input device and its wire permanently: `tm` and `ts` one preamp input
@@ -105,6 +105,10 @@ inputs, reads each decision's error as its residue over its own attenuation less
 input, plus the systematic error that it adds at that decision, and picks each transition's decision the same
 way. Both sets are taken less their own common offset, and the bench prints the largest distance between them
 (`transition_diff_max`, row `model_transitions`, at most 0.25 LSB at tt).
+
+One run of the same bench at ff_low (`doc/runs/agree_ff_low.txt`) gives the same nine codes from the model and
+the transistors, but transitions up to 1.59 LSB apart (transition 16): the transistors' transitions there spread
+from -2.06 to +0.58 LSB, which is the leakage of the tops below, and the model's do not.
 
 What the model leaves out, and so cannot show at a transition: the leakage of the tops through their off
 switches (D1 in the design review, 32 LSB a hold at ff_low, far less at the other corners); any settling of a

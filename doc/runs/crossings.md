@@ -94,7 +94,30 @@ took its final sign (D12 strobe sweep at ss). The step itself was not simulated 
 draws 24.4 uA at ss_rc_low, close to its 25 uA budget, because the bias current rises as the bias resistor
 falls.
 
-## Whole converter
+## Whole converter, one comparator input for each array
+
+The whole converter with one comparator input and one reference capacitor for each array (the design since
+776aa51: extracted array, schematic comparator and other blocks) ran the convert bench on the nine code-centre
+inputs and the threshold bench, with its transition figure, at ss_hot outside the sign-off, and at ff_low, now
+a locked corner, in the sign-off itself:
+
+    signoff sim benches/model_records.toml convert --corner ss_hot --samples 0
+    signoff sim benches/model_records.toml threshold --corner ss_hot
+    signoff run signoff/gist_sar.toml   (ff_low)
+
+| Figure | Limit | ss_hot | ff_low |
+|---|---|---|---|
+| convert code_error_lsb | at most 1 | 0 | 0 |
+| codes at the nine inputs | | all nine ideal | all nine ideal |
+| threshold thr_spread_lsb | at most 0.25 | 0.155 | **1.02** |
+| threshold transition_error_lsb | at most 0.5 | 0.200 | **1.49** |
+
+At ss_hot every figure holds. At ff_low the nine inputs still read right, but the thresholds and transitions
+spread by about 1 and 1.5 LSB: the tops leak through their off lvt switches, now measured per top
+(`doc/runs/top_leak.md`, 32 and 34 LSB over a 62.5 ns hold). The figures of the section below, from one
+comparator node moving between the arrays, are superseded by these.
+
+## Whole converter, one comparator node moving between the arrays (superseded)
 
 The whole converter (every block as transistors, the controller through d_cosim, the array as its schematic)
 ran the convert bench on the nine code-centre inputs and the threshold bench at the first two crossings, on
