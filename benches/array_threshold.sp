@@ -133,8 +133,10 @@ vjs6 js6src 0 pulse({dvdd} 0 {15*T+1n} 0.5n 0.5n {T-1.5n} {16*T})
 rjs6 js6src js6_b 50
 
 * join open, join node on vref
-vjoin join_b 0 {dvdd}
-vtopreset tr_b 0 0
+vjoin joinsrc 0 {dvdd}
+rjoin joinsrc join_b 50
+vtopreset trsrc 0 0
+rtopreset trsrc tr_b 50
 
 xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28
 + b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39 b40 b41 b42 b43 b44 b45 b46 b47 b48 b49 b50 b51 b52 b53 b54 b55 b56

@@ -32,8 +32,10 @@ rtop topsrc top 2k
 ctop top 0 0.5p
 
 * the main path decides, the secondary's input rests on vref
-vselm selm_b 0 0
-vsels sels_b 0 {vdd}
+vselm selmsrc 0 0
+rselm selmsrc selm_b 50
+vsels selssrc 0 {vdd}
+rsels selssrc sels_b 50
 xbias pda vbn vdda 0 sar_bias
 xcomp vref top vref vref vref clk cen rst selm_b sels_b q vbn pda vdda 0 sar_comp
 cq q 0 10f

@@ -26,8 +26,10 @@ rrst low rst 50
 
 xbias pda vbn vdda_bias 0 sar_bias
 * the main path on the latch
-vselm selm_b 0 0
-vsels sels_b 0 {vdd}
+vselm selmsrc 0 0
+rselm selmsrc selm_b 50
+vsels selssrc 0 {vdd}
+rsels selssrc sels_b 50
 xcomp vref inm vref ins vref clk cen rst selm_b sels_b q vbn pda vdda_comp 0 sar_comp
 cq q 0 10f
 

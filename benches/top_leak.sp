@@ -13,8 +13,10 @@ rref refsrc vref 10
 
 vrst rstsrc 0 pwl(0 0 20n 0 20.5n {vdd})
 rrst rstsrc rst_b 50
-vhigh high 0 {vdd}
-vlow low 0 0
+vhigh highsrc 0 {vdd}
+rhigh highsrc high 50
+vlow lowsrc 0 0
+rlowg lowsrc low 50
 vstep stepsrc 0 pwl(0 0 25n 0 25.5n {vref})
 rb0 stepsrc b0 100
 rb29 stepsrc b29 100
@@ -24,61 +26,61 @@ xarr b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b
 + top tm ts ref refs vref rst_b high high high high high high high high high high high high high low vdda 0
 + sar_array
 * b0 is driven above, every other plate sits low through its 100 ohm leg
-rb1 low b1 100
-rb2 low b2 100
-rb3 low b3 100
-rb4 low b4 100
-rb5 low b5 100
-rb6 low b6 100
-rb7 low b7 100
-rb8 low b8 100
-rb9 low b9 100
-rb10 low b10 100
-rb11 low b11 100
-rb12 low b12 100
-rb13 low b13 100
-rb14 low b14 100
-rb15 low b15 100
-rb16 low b16 100
-rb17 low b17 100
-rb18 low b18 100
-rb19 low b19 100
-rb20 low b20 100
-rb21 low b21 100
-rb22 low b22 100
-rb23 low b23 100
-rb24 low b24 100
-rb25 low b25 100
-rb26 low b26 100
-rb27 low b27 100
-rb28 low b28 100
-rb30 low b30 100
-rb31 low b31 100
-rb32 low b32 100
-rb33 low b33 100
-rb34 low b34 100
-rb35 low b35 100
-rb36 low b36 100
-rb37 low b37 100
-rb38 low b38 100
-rb39 low b39 100
-rb40 low b40 100
-rb41 low b41 100
-rb42 low b42 100
-rb43 low b43 100
-rb44 low b44 100
-rb45 low b45 100
-rb46 low b46 100
-rb47 low b47 100
-rb48 low b48 100
-rb49 low b49 100
-rb50 low b50 100
-rb51 low b51 100
-rb52 low b52 100
-rb53 low b53 100
-rb54 low b54 100
-rb55 low b55 100
-rb56 low b56 100
+rb1 lowsrc b1 100
+rb2 lowsrc b2 100
+rb3 lowsrc b3 100
+rb4 lowsrc b4 100
+rb5 lowsrc b5 100
+rb6 lowsrc b6 100
+rb7 lowsrc b7 100
+rb8 lowsrc b8 100
+rb9 lowsrc b9 100
+rb10 lowsrc b10 100
+rb11 lowsrc b11 100
+rb12 lowsrc b12 100
+rb13 lowsrc b13 100
+rb14 lowsrc b14 100
+rb15 lowsrc b15 100
+rb16 lowsrc b16 100
+rb17 lowsrc b17 100
+rb18 lowsrc b18 100
+rb19 lowsrc b19 100
+rb20 lowsrc b20 100
+rb21 lowsrc b21 100
+rb22 lowsrc b22 100
+rb23 lowsrc b23 100
+rb24 lowsrc b24 100
+rb25 lowsrc b25 100
+rb26 lowsrc b26 100
+rb27 lowsrc b27 100
+rb28 lowsrc b28 100
+rb30 lowsrc b30 100
+rb31 lowsrc b31 100
+rb32 lowsrc b32 100
+rb33 lowsrc b33 100
+rb34 lowsrc b34 100
+rb35 lowsrc b35 100
+rb36 lowsrc b36 100
+rb37 lowsrc b37 100
+rb38 lowsrc b38 100
+rb39 lowsrc b39 100
+rb40 lowsrc b40 100
+rb41 lowsrc b41 100
+rb42 lowsrc b42 100
+rb43 lowsrc b43 100
+rb44 lowsrc b44 100
+rb45 lowsrc b45 100
+rb46 lowsrc b46 100
+rb47 lowsrc b47 100
+rb48 lowsrc b48 100
+rb49 lowsrc b49 100
+rb50 lowsrc b50 100
+rb51 lowsrc b51 100
+rb52 lowsrc b52 100
+rb53 lowsrc b53 100
+rb54 lowsrc b54 100
+rb55 lowsrc b55 100
+rb56 lowsrc b56 100
 
 * comparator inputs with their wires
 ctm tm 0 4f
