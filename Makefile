@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists tables convert threshold wake power pd startup residue pytest test clean
+.PHONY: all netlists tables convert low-codes threshold wake power pd startup residue pytest test clean
 
 all: netlists ctrl-cosim extract comp-gds
 
@@ -37,6 +37,11 @@ tables:
 convert: all
 	$(SIGNOFF) sim signoff/gist_sar.toml convert --corner tt
 	cat build/signoff/gist_sar.sim.convert/spec/convert/tt/post.log
+
+# codes 10 to 16 and 26 to 32 at ff_low, where the tops come nearest their off switches' gates
+low-codes: all
+	$(SIGNOFF) sim signoff/gist_sar.toml low_codes --corner ff_low
+	cat build/signoff/gist_sar.sim.low_codes/spec/low_codes/ff_low/post.log
 
 # decision thresholds at tt, residue on top at every strobe
 threshold: all

@@ -72,11 +72,12 @@ a schematic. Rows not met are listed in `signoff/pending`.
 | offset and gain error (reported) | none | 0 LSB and 0% at every corner | convert | transistors, extracted array |
 | thresholds (the project's own) | within 0.25 LSB | 0.158, 0.110, 0.205, **1.02** LSB | threshold | transistors, extracted array |
 | transitions (the project's own) | within 0.5 LSB | 0.161, 0.153, 0.209, **1.49** LSB | threshold | transistors, extracted array |
+| low_codes, codes 10 to 16 and 26 to 32 (the project's own) | none missing | none, none, none, **7 missing** | low_codes | transistors, extracted array |
 | wake | at most 2 us (stretch 1 us) | 0.570 us, the first code, at every corner | wake | transistors, extracted array |
 | power | at most 250 uW | 139.7 uW at tt | power | transistors, extracted array |
 | pd_current | at most 2 uA | 0.161 uA at ff | pd | transistors, extracted array |
 | bias_startup | at most 1.5 us | 0.109, 0.103, 0.102, 0.084 us | startup | transistors |
-| missing_codes, 200 samples | at least 95% | 100% at every corner | model | model |
+| missing_codes, 200 samples | at least 95% | 100% at every corner; at ff_low the model leaves out the leakage of the tops | model | model |
 | missing_codes_plain (reported) | none | 100% at every corner | model | model |
 | sndr, lowest of 200 samples | at least 45 dB (stretch 47) | 46.52, 46.37, 46.22, 47.11 dB | model | model |
 | model_agreement | within 1 LSB | 0 LSB at tt | agree | model and transistors |
@@ -87,9 +88,12 @@ a schematic. Rows not met are listed in `signoff/pending`.
 | comp_input_cap of the comparator alone (the project's own) | at most 2.8 fF | 2.61, 2.61, 2.65, 2.67 fF | comp_noise | Magic's extraction |
 | sar_array, sar_comp drc, lvs, pex | pass | SIGNOFF PASS for both, 44,009 and 5,848 um² | sar_array.toml, sar_comp.toml | drawn |
 
-The thresholds and transitions are met at tt, ss and ff and open at ff_low, where each top leaks through its off
-lvt switches (32 and 34 LSB over a 62.5 ns hold, `doc/runs/top_leak.md`; design notes, Top side). The nine
-code-centre inputs still read right there. Power at tt by block: comparator 106.4 uW (two preamps of two stages
+At ff_low codes 14, 15, 29, 30 and 31 are missing. Each top leaks through its off lvt switches there (32 and
+34 LSB over a 62.5 ns hold, `doc/runs/top_leak.md`; design notes, Top side), which moves transitions 16 and 32
+down by several LSB: in the low_codes run the code centres 13.5 to 15.5 LSB convert to 16 and 28.5 to 31.5 LSB
+to 32, and a slow ramp never gives 14, 15, 29, 30 or 31. The thresholds and transitions rows are open there for
+the same reason, and only the nine inputs of the code-error row read right. The model's missing-code figure at
+ff_low leaves this leakage out. At tt, ss and ff no code of the low_codes run is missing. Power at tt by block: comparator 106.4 uW (two preamps of two stages
 each), drivers 6.6 uW from vdda and 13.6 uW from vref, bias 7.3, array reference 3.1 and supply 1.1, bootstrap
 1.4. The model (`doc/model.md`) takes its parameters from its own block runs at each corner, including the trip
 point of each comparator path over five seeds, and its noise is an estimate from `.noise`.
@@ -177,6 +181,7 @@ the fitted figures. The same lines of each mismatch sample are in
 Other targets: `make gds` (the drawn array), `make extract` (its extraction, both netlists in build/extracted), `make array-png` (its picture in `doc/sar_array.png`), `make
 comp-gds`, `make comp-png` and `make comp-pairs` (the drawn comparator, its picture in `doc/sar_comp.png`, and
 the coupling mismatch of its matched pairs), `make
+low-codes` (codes 10 to 16 and 26 to 32 at ff_low), `make
 threshold` (every decision's threshold and the transitions at tt), `make tables` (gm/ID, Ron and delay tables into build/tables),
 `make netlists` (regenerates the typed-out netlists), `make ctrl-bench`, `make ctrl-reset`, `make ctrl-smoke`,
 `make residue` (the residue on `top` at every strobe at ss, recorded in `doc/runs/residue_ss.txt` with one
@@ -194,6 +199,7 @@ through the OpenROAD flow.
 | Bench | What it prints |
 |---|---|
 | convert | the nine codes, re-checks per conversion, code_error_lsb, offset_lsb, gain_error_pct |
+| low_codes | the code of every code centre from 10.5 to 16.5 LSB and from 26.5 to 32.5 LSB, the codes that none of them gave, missing_codes and wrong_codes |
 | threshold | two runs of nine conversions: every decision's threshold error against its node from the residue on `tm` (against `ref`) or `ts` (against `refs`) at each strobe, with each step's own attenuation; thr_spread_lsb is the largest departure from the common offset; transition_error_lsb the same for the transitions at the multiples of 16 LSB and at 8, 127, 128, 129 and 248 LSB, each read at the last decision that tests its node in a code-centre conversion (a wrong code there fails it) |
 | wake | wake_us from power-down release (bias nodes at their power-down levels) to the first code that stays within 1 LSB |
 | power | power_uw and each block's share, over four conversions of a full-scale 0.45 MHz sine |

@@ -51,7 +51,7 @@ says otherwise the figures come from the sign-off runs of the clean-clone `.ci/r
 | Power-down release to the first code within 1 LSB | at most 2 us (stretch 1 us) | 0.570 us | 0.570 us | 0.570 us | 0.570 us | transistors, extracted array | wake |
 | Analog supply plus reference power at 2 MS/s | at most 250 uW | 139.7 uW | | | | transistors, extracted array | power |
 | Supply plus reference current in power-down | at most 2 uA | | | 0.161 uA (85 C) | | transistors, extracted array | pd |
-| Samples with no missing code, redundant search, of 200 | at least 95% | 100% | 100% | 100% | 100% | model | model |
+| Samples with no missing code, redundant search, of 200 | at least 95% | 100% | 100% | 100% | 100%, leaving out the leakage of the tops | model | model |
 | Samples with no missing code, plain junction-splitting search (reported) | | 100% | 100% | 100% | 100% | model | model |
 | SNDR, 0.45 MHz at 2 MS/s, lowest of 200 samples | at least 45 dB (stretch 47 dB) | 46.52 dB | 46.37 dB | 46.22 dB | 47.11 dB | model | model |
 | Model against the transistors, nine code-centre inputs | within 1 code | 0 codes | | | | model and transistors, extracted array | agree |
@@ -63,10 +63,14 @@ The project's own rows on the transfer function, on the same runs:
 |---|---|---|---|---|---|---|---|
 | Every decision's threshold against its node, common offset removed | within 0.25 LSB | 0.158 LSB | 0.110 LSB | 0.205 LSB | **1.02 LSB** | transistors, extracted array | threshold |
 | Transitions at the multiples of 16 LSB and at 8, 127, 128, 129 and 248 LSB, common offset removed | within 0.5 LSB | 0.161 LSB | 0.153 LSB | 0.209 LSB | **1.49 LSB** | transistors, extracted array | threshold |
+| Codes 10 to 16 and 26 to 32, each from its own code centre | none missing | none | none | none | **7 missing** | transistors, extracted array | low_codes, `signoff sim` at each corner on these sources |
 | Model's transitions against the transistors' | within 0.25 LSB | 0.239 LSB | | | 1.59 LSB (recorded, `doc/runs/agree_ff_low.txt`) | model and transistors | agree |
 
-At ff_low each top of the array leaks through its off switches (design notes, Top side), which moves the
-thresholds and transitions but leaves the nine code-centre inputs right. The SNDR includes the comparator's
+At ff_low codes 14, 15, 29, 30 and 31 are missing. Each top of the array leaks through its off switches there
+(design notes, Top side), and transitions 16 and 32 move down by several LSB: the code centres 13.5 to 15.5 LSB
+convert to 16 and 28.5 to 31.5 LSB to 32 (low_codes run), and a slow ramp never gives the five codes. Only the
+nine inputs of the code-error row read right at ff_low. The model leaves this leakage out, so its 100% of
+samples without a missing code at ff_low does not hold for the transistors. The SNDR includes the comparator's
 noise, which is an estimate from `.noise` (462 uV rms a preamp at tt, 398 uV at ss, 518 uV at ff and ff_low),
 kT/C of every sampled group, each path's trip point and the difference between the paths, and the systematic
 threshold errors of the drawn array. The model's parameters at each corner, and how it gets them, are in
@@ -120,8 +124,9 @@ Listed in `signoff/pending`:
 
 - the largest voltage across a thin-oxide device of the bootstrap is 2.23 V at ff against 1.98 V (2.10 V at tt,
   1.97 V at ss, 1.95 V at ff_low), with three recorded attempts in `doc/design_notes.md`;
-- at ff_low the thresholds (1.02 LSB) and the transitions (1.49 LSB) miss the project's own rows, from leakage
-  of the array's tops, with three recorded attempts on the present top side;
+- at ff_low codes 14, 15, 29, 30 and 31 are missing, and the thresholds (1.02 LSB) and the transitions
+  (1.49 LSB) miss the project's own rows, from leakage of the array's tops, with three recorded attempts on the
+  present top side;
 - the whole converter still simulates the comparator's schematic, because the drawn comparator's secondary
   preamp does not recover from saturation by the first re-check's strobe.
 
