@@ -15,7 +15,8 @@ include mk/model.mk
 include mk/flow.mk
 
 # generated netlists, committed beside their generators
-netlists: spice/sar_array.spice spice/sar_drivers.spice spice/gist_sar.spice model/decks/unit_cap.sp
+netlists: spice/sar_array.spice spice/sar_drivers.spice spice/gist_sar.spice model/decks/unit_cap.sp \
+	model/decks/array_rechecks.sp
 
 spice/sar_array.spice: tools/gen_array.py
 	$(PYTHON) tools/gen_array.py --out $@
@@ -28,6 +29,9 @@ spice/gist_sar.spice: tools/gen_top.py
 
 model/decks/unit_cap.sp: model/decks/make_unit_cap.py
 	$(PYTHON) model/decks/make_unit_cap.py --out $@
+
+model/decks/array_rechecks.sp: model/decks/make_array_rechecks.py model/search.py
+	$(PYTHON) model/decks/make_array_rechecks.py --out $@
 
 # gm/ID, Ron and delay tables at tt, ss and ff
 tables:

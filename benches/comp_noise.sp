@@ -2,6 +2,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/sar_bias.spice
 .include spice/sar_comp.spice
+.include benches/reset_bus.spice
 .param vdd=1.8 dvdd=1.8 vref=1.2
 
 * supplies and reference
@@ -12,11 +13,27 @@ vcomp vdda vdda_comp 0
 vref_src refsrc 0 {vref}
 rref refsrc vref 10
 
-* each top input from its own copy of vref, clk and cen held low so the latch stays in reset
+* four conversions of the tops' reset bus, run first to find the level the converter samples
+* tref in cycle 0, the resets until 2.5 cycles and trk in cycles 0 to 2 of each conversion
+vtref trefsrc 0 pwl(0 0 150n 0 150.5n {dvdd} 181.25n {dvdd} 181.75n 0 650n 0 650.5n {dvdd} 681.25n {dvdd}
++ 681.75n 0 1150n 0 1150.5n {dvdd} 1181.25n {dvdd} 1181.75n 0 1650n 0 1650.5n {dvdd} 1681.25n {dvdd} 1681.75n 0)
+rtref trefsrc tref 50
+vtoprst toprstsrc 0 pwl(0 0 150n 0 150.5n {dvdd} 228.125n {dvdd} 228.625n 0 650n 0 650.5n {dvdd} 728.125n {dvdd}
++ 728.625n 0 1150n 0 1150.5n {dvdd} 1228.125n {dvdd} 1228.625n 0 1650n 0 1650.5n {dvdd} 1728.125n {dvdd} 1728.625n 0)
+rtoprst toprstsrc toprst 50
+vtrk trksrc 0 pwl(0 0 150n 0 150.5n {dvdd} 243.75n {dvdd} 244.25n 0 650n 0 650.5n {dvdd} 743.75n {dvdd}
++ 744.25n 0 1150n 0 1150.5n {dvdd} 1243.75n {dvdd} 1244.25n 0 1650n 0 1650.5n {dvdd} 1743.75n {dvdd} 1744.25n 0)
+rtrk trksrc trk 50
+xbus tref trk toprst vref vcm vrst cms vdda 0 reset_bus
+
+* each comparator input from its own source, moved to the sampled level before op; clk and cen held low
+* so the latch stays in reset
 vinm inmsrc 0 dc {vref} ac 1
 rinm inmsrc inm 10
 vins inssrc 0 dc {vref} ac 0
 rins inssrc ins 10
+vinr inrsrc 0 dc {vref}
+rinr inrsrc inr 10
 vlow low 0 0
 rclk low clk 50
 rcen low cen 50
@@ -24,17 +41,26 @@ rpda low pda 50
 * rst low as in a decision, so the offset storage capacitors load the preamp through the latch gates only
 rrst low rst 50
 
-xbias pda vbn vdda_bias 0 sar_bias
+xbias pda trk vbn vcm vref vdda_bias 0 sar_bias
 * the main path on the latch
 vselm selmsrc 0 0
 rselm selmsrc selm_b 50
 vsels selssrc 0 {vdd}
 rsels selssrc sels_b 50
-xcomp vref inm vref ins vref clk cen rst selm_b sels_b q vbn pda vdda_comp 0 sar_comp
+xcomp inr inm inr ins vref clk cen rst selm_b sels_b q vbn pda vdda_comp 0 sar_comp
 cq q 0 10f
 
 .control
 set num_threads=1
+
+* sampled level after four conversions
+tran 0.1n 1.75u
+meas tran vcm_v find v(cms) at=1.75u
+set vcm_v = $&vcm_v
+alter vinm dc = $vcm_v
+alter vins dc = $vcm_v
+alter vinr dc = $vcm_v
+
 op
 let preamp_ua = i(vcomp)*1e6
 set preamp_ua = $&preamp_ua

@@ -63,7 +63,7 @@ cdvalid dvalid 0 5f
 * KLU and a 1 ns step limit move no residue by 0.05 LSB (doc/runs/residue_settings_ss.md)
 .tran 1n 4.55u
 .save v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(xdut.xcore.trk) v(xdut.xcore.cen)
++ v(xdut.xcore.trk) v(xdut.xcore.cen) v(xdut.xcore.vcm)
 
 .control
 set num_threads=1
@@ -72,6 +72,8 @@ set num_threads=1
 set xtrtol=7
 run
 rusage time
+* the tops' level over the run, an analog figure beside the codes, so that a mismatch sample shows
+meas tran vcm_v avg v(xdut.xcore.vcm)
 let trk = v(xdut.xcore.trk)
 let cen = v(xdut.xcore.cen)
 set wr_singlescale

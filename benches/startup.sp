@@ -22,7 +22,9 @@ vhigh high 0 {dvdd}
 rrst high rst 50
 
 * clk and cen low, so the comparator draws only its preamp tails; rst high as in tracking
-xbias pda vbn vdda_bias 0 sar_bias
+* trk low leaves the vcm diode on, so the bias supply current includes the vcm branch as in a conversion
+rtrk low trk 50
+xbias pda trk vbn vcm vref vdda_bias 0 sar_bias
 xcomp vref vref vref vref vref clk cen rst low high q vbn pda vdda_comp 0 sar_comp
 cq q 0 10f
 

@@ -130,20 +130,16 @@ described in the design notes, Top side.
        took the spread to about 2 mV at an unchanged 2.1 fF on ``top`` (design notes, Comparator).
      - ``model`` bench at tt, ss and ff (``missing_codes`` row, trip points over five seeds printed);
        ``tests/test_model.py`` (the residue scaled by a known factor); the planted fault
-       ``comp_offset_storage_shorted`` must fail ``missing_codes``; ``comp_offset`` row (five samples at tt).
+       ``comp_offset_storage_shorted`` must fail the SNDR row at tt (``sndr_typical``); ``comp_offset`` row (five samples at tt).
    * - D1
      - At ff, 1.62 V and 85 C the off lvt switches on a top that sits 0.03 V under their gates (``tm`` after D1
        with the input near 0 V, ``ts`` at its first preset) leak enough to flip the next decision on that top:
        code 63 went missing and transitions 16 and 32 sat more than 1.25 LSB low.
      - serious
-     - Not fixed. A top loses 32.1 LSB (``tm``) and 34.3 LSB (``ts``) over a 62.5 ns hold at ff_low against a
-       0.05 LSB aim. Standard-Vt switches on the tops stop the leakage (0.007 and 0.014 LSB) but leave the
-       junctions unsettled (the array's own threshold error 79.5 LSB at tt); the way out is a top common mode
-       well below vref, which needs a second reference level and a PMOS-input comparator (design notes, Top
-       side, "Leakage of the tops at ff_low"). The case stays open in ``signoff/pending``.
-     - The ff_low corner's rows of ``signoff/gist_sar.toml`` (``thresholds``, ``transitions``); the loss of each
-       top over its longest hold, ``signoff sim benches/records.toml top_leak --corner ff_low``
-       (``doc/runs/top_leak.md``).
+     - Fixed: the tops and references sample vcm, an lvt source-gate drop above ground (0.84 V at ff_low); the
+       highest top stays 0.35 V under the off gates and loses at most 0.033 LSB a hold (design notes, Top side).
+     - The ``low_codes``, ``thresholds`` and ``transitions`` rows of ``signoff/gist_sar.toml`` at every corner;
+       ``signoff sim benches/model_records.toml top_leak`` and ``top_range`` (``doc/runs/top_leak.md``).
    * - D2
      - Transition 128 sat about 0.6 LSB high at ff: the D3 re-check, the secondary's first meeting with
        ``top``, and the charge ``top`` carried between the arrays moved the re-checks against the main
@@ -194,5 +190,6 @@ described in the design notes, Top side.
        driven above vdda are no way out at ff where vdda is already the oxide limit.
      - serious
      - The budget is 0.05 LSB a top for all its off switches together at the highest level it reaches at
-       ff_low; no gate goes above vdda and no switch on a top grew. Not met (D1).
+       ff_low, and no gate goes above vdda. Met with the tops on vcm (D1); the junction switches grew 1.6 times
+       so that they pass vcm at ss.
      - ``top_leak`` at ff_low (``doc/runs/top_leak.md``); the ff_low rows.

@@ -21,6 +21,13 @@ export CORE_UTILIZATION = 35
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 
+# Port buffers and repairs use no clkdlybuf4s cell: buffer_ports otherwise takes clkdlybuf4s15_1, a delay cell
+# of 0.5 ns at ss, as the buffer on every output, and it stays on the lvl paths that set the setup slack.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+  sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
+  sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
+  sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
+
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100

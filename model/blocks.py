@@ -139,16 +139,17 @@ def comparator_noise(corner):
 
 # array
 
-def array_deck(corner, parsed):
-    """AC deck of the flat array: every top net and plate on its own source, every switch off."""
+def array_deck(corner, parsed, level):
+    """AC deck of the flat array: every top net and plate on its own source, every switch off, the tops and
+    their reset bus at the level they sample (V)."""
     tops, plates = parsed.tops, parsed.plates
     lines = ["* array_caps: capacitance of every top net to every other net, switches off",
              f".include {corner.header}", "", "* the array's body, flat, so that its top nets are reachable"]
     lines += parsed.body
-    lines += ["", "* static nets", "vvref vref 0 {vref}", "vvdda vdda 0 {vdd}", "vvssa vssa 0 0"]
+    lines += ["", "* static nets", f"vvrst vrst 0 {level:.4f}", "vvdda vdda 0 {vdd}", "vvssa vssa 0 0"]
     lines += [f"v{gate} {gate} 0 {{vdd}}" for gate in array_netlist.GATES if gate in parsed.ports]
     lines += ["", "* tops at the reset level and plates low, each driven in turn"]
-    lines += [f"vn_{net} {net} 0 dc {{vref}} ac 0" for net in tops]
+    lines += [f"vn_{net} {net} 0 dc {level:.4f} ac 0" for net in tops]
     lines += [f"vp_{net} {net} 0 dc 0 ac 0" for net in plates]
     lines += ["", ".control", "set num_threads=1", "op"]
     sources = [f"vn_{net}" for net in tops] + [f"vp_{net}" for net in plates]
@@ -164,9 +165,10 @@ def array_deck(corner, parsed):
     return "\n".join(lines)
 
 
-def array_capacitances(corner, parsed):
-    """Capacitance from each top net to itself (its total) and to every other top net and plate, in F."""
-    text = simulate(corner, "array_caps", array_deck(corner, parsed))
+def array_capacitances(corner, parsed, level):
+    """Capacitance from each top net to itself (its total) and to every other top net and plate, in F, with
+    the tops at level (V)."""
+    text = simulate(corner, "array_caps", array_deck(corner, parsed, level))
     tops, plates = parsed.tops, parsed.plates
     total = np.zeros(len(tops))
     coupling = np.zeros((len(tops), len(tops)))
@@ -185,11 +187,30 @@ def array_capacitances(corner, parsed):
 
 
 def array_steps(corner):
-    """Residue on the compared top at each strobe of the array's own path, for its two inputs: {cycle: (r1, r2)}."""
+    """Residue on the compared top at each strobe of the array's own path, for the two inputs that read each
+    decision, {cycle: (r1, r2)}, and the level that the tops and references sampled (V)."""
     deck = render("array_steps.sp", HEADER=corner.header, NETLIST=corner.netlist)
     text = simulate(corner, "array_steps", deck)
     found = re.findall(rf"^cycle ({NUMBER}): residue1 ({NUMBER}) residue2 ({NUMBER}) strobe ({NUMBER}) ns",
                        text, re.MULTILINE)
     if len(found) != 8:
         raise BlockError(f"array_steps: {len(found)} cycles read, expected 8")
+    level = printed(text, "vcm_level")
+    if not 0.5 < level < corner.vref:
+        raise BlockError(f"array_steps: the tops sampled {level} V")
+    return {int(float(cycle)): (float(r1), float(r2)) for cycle, r1, r2, _ in found}, level
+
+
+def array_rechecks(corner):
+    """Residue on ts at the strobes of the re-checks D5 to D11 on the path that re-checks at every chance
+    (model/decks/array_rechecks.sp), for its two inputs, {cycle: (r1, r2)}."""
+    deck = render("array_rechecks.sp", HEADER=corner.header, NETLIST=corner.netlist)
+    text = simulate(corner, "array_rechecks", deck)
+    found = re.findall(rf"^alternating cycle ({NUMBER}): residue1 ({NUMBER}) residue2 ({NUMBER}) strobe ({NUMBER}) ns",
+                       text, re.MULTILINE)
+    if len(found) != 4:
+        raise BlockError(f"array_rechecks: {len(found)} cycles read, expected 4")
+    level = printed(text, "vcm_level")
+    if not 0.5 < level < corner.vref:
+        raise BlockError(f"array_rechecks: the tops sampled {level} V")
     return {int(float(cycle)): (float(r1), float(r2)) for cycle, r1, r2, _ in found}

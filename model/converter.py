@@ -9,13 +9,14 @@ with K the top nets' capacitance matrix, G their capacitance to the plates P, S 
 in a joined group, and E the nets held at a forced voltage Vf (a reset). Each array's top carries its own
 preamp, each against its own reference sample: main decisions compare tm with ref, re-checks ts with refs, and
 D13 the two tops, joined through the join node top, with the mean of ref and refs. The join node is held at
-vref in every other cycle.
+the reset level in every other cycle. The tops are reset to vref here and to vcm in the converter: the charge
+is linear in every voltage, so the level moves every top and reference alike and no residue.
 """
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from search import GROUPS, MAIN_BASE, MAIN_UNITS, SECONDARY_BASE, SECONDARY_UNITS
+from search import GROUPS, MAIN_BASE, MAIN_UNITS, PARKED, SECONDARY_BASE, SECONDARY_UNITS
 
 BOLTZMANN = 1.380649e-23
 MAIN_GATES = {k: f"jm{k}_b" for k in range(2, 8)}
@@ -159,7 +160,7 @@ class Engine:
         return groups
 
     def sample(self, levels):
-        """Resets open with the plates on vin and top held at vref, the plates park low, then take levels."""
+        """Resets open with the plates on vin and every top at its reset level, then the plates take levels."""
         self.voltage[:] = self.settings.vref
         rows = np.arange(self.count)
         low = np.zeros((self.count, len(self.array.tops)))
@@ -256,6 +257,7 @@ def redundant(engine, forced=None):
     node = np.zeros((9, count), dtype=int)
     bit = np.zeros((8, count), dtype=int)
     levels = np.zeros((count, GROUPS), dtype=int)
+    levels[:, list(PARKED)] = 1
 
     # D1, D2 on the main
     node[1] = 128
@@ -316,6 +318,7 @@ def plain(engine):
     """Plain junction-splitting search on the same array: the main alone, then both tops joined at D8."""
     count = engine.count
     levels = np.zeros((count, GROUPS), dtype=int)
+    levels[:, list(PARKED)] = 1
     node = np.full(count, 128)
     main_high = np.zeros(count, dtype=int)
     joined = []

@@ -20,8 +20,16 @@ COMPARATOR_NETS = ("tm", "ts", "ref", "refs")
 STEP_PATH = ((1, 3, 0.5, 0), (2, 4, 0.25, 1), (3, 5, 0.5, 0), (4, 6, 0.375, 1),
              (6, 8, 0.4375, 1), (8, 10, 0.46875, 1), (10, 12, 0.484375, 1), (12, 14, 0.4921875, 1))
 STEP_INPUTS = (0.595, 0.52)
-# decisions off that path take the error of the nearest one of the same kind
-BORROWED = {5: 3, 7: 3, 9: 3, 11: 3, 13: 12}
+# D2 is read 2 LSB either side of its node, where the chain sits near vcm: 47 LSB below it, at ss and -40 C its
+# junction switch cannot finish sharing until later decisions bring the chain back up
+STEP_PAIRS = {2: (0.309375, 0.290625)}
+# the path that re-checks at every chance (model/decks/array_rechecks.sp): the re-checks D5 to D11, read on ts
+# against refs, at the inputs 172.25 and 164.25 LSB
+RECHECK_PATH = ((5, 7, 0.75, 0), (7, 9, 0.625, 1), (9, 11, 0.6875, 0), (11, 13, 0.65625, 1))
+RECHECK_FORCED = {1: 1, 2: 0, 3: 1, 4: 1, 5: 0, 6: 0, 7: 1, 8: 1, 9: 0, 10: 0, 11: 1, 12: 1}
+RECHECK_INPUTS = (172.25 / 256, 164.25 / 256)    # fractions of vref
+# D13 is on neither path and takes the error of D12
+BORROWED = {13: 12}
 
 
 class ParameterError(Exception):
@@ -45,6 +53,7 @@ class Parameters:
     step_table: list = field(default_factory=list)
     vref: float = 1.2
     temp_c: float = 27.0
+    level: float = 0.0                # the level the tops and references sample, V
 
     def settings(self, offsets=None, noise=True, kt_c=True, shift=True):
         main, secondary = self.offsets.mean(axis=0) if offsets is None else offsets
@@ -63,7 +72,8 @@ class Parameters:
 
     def report(self):
         lines = [f"unit capacitor {self.unit_cap * 1e15:.3f} fF, mismatch sigma {self.unit_sigma * 100:.4f} % "
-                 f"({len(UNIT_SEEDS)} seeds of {blocks.UNIT_DECK_COUNT} units)"]
+                 f"({len(UNIT_SEEDS)} seeds of {blocks.UNIT_DECK_COUNT} units)",
+                 f"tops and references sample vcm = {self.level:.3f} V"]
         if len(self.offsets) > 1:
             columns = (("main path", self.offsets[:, 0]), ("secondary path", self.offsets[:, 1]),
                        ("secondary less main", self.offsets[:, 1] - self.offsets[:, 0]))
@@ -88,7 +98,7 @@ class Parameters:
                          f"not to its plates ({fixed[net] / self.unit_cap:.3f} Cu)")
         total = {net: self.array.total[index[net]] * 1e15 for net in ("ref", "refs", "top")}
         lines.append(f"  ref  {total['ref']:.2f} fF, refs {total['refs']:.2f} fF; join node top {total['top']:.2f} fF, "
-                     f"held at vref but at D13")
+                     f"held on the reset bus but at D13")
         for net in self.array.tops:
             i = index[net]
             lines.append(f"  {net:4s} total {self.array.total[i] * 1e15:9.2f} fF, to its plates "
@@ -100,7 +110,7 @@ class Parameters:
             lines.append(f"  D{decision:<2d} simulated {simulated:+.3f}, charge model {modelled:+.3f}, "
                          f"taken {simulated - modelled:+.3f}")
         borrowed = ", ".join(f"D{k} from D{v}" for k, v in BORROWED.items())
-        lines.append(f"  off the path: {borrowed}")
+        lines.append(f"  on neither path: {borrowed}")
         return lines
 
 
@@ -135,28 +145,31 @@ def array_from(parsed, total, coupling, to_plate, unit_cap):
     return converter.Array(parsed.tops, total, coupling, to_plate, units, switches, unit_cap)
 
 
-def step_errors(residues, inputs, vref):
-    """Threshold error (LSB) of each decision of the path from its residues at two inputs."""
+def step_errors(residues, inputs, vref, pairs=STEP_PAIRS, path=STEP_PATH):
+    """Threshold error (LSB) of each decision of a path from its residues at two inputs, its own pair of
+    inputs where it has one."""
     lsb = vref / 256
     errors = {}
-    for decision, cycle, node, _ in STEP_PATH:
+    for decision, cycle, node, _ in path:
+        own = pairs.get(decision, inputs)
         first, second = residues[cycle]
-        gain = (first - second) / (inputs[1] - inputs[0])
+        gain = (first - second) / (own[1] - own[0])
         if gain <= 0:
             raise ParameterError(f"D{decision}: residue does not fall as the input rises")
-        errors[decision] = (first / gain - (node * vref - inputs[0])) / lsb
+        errors[decision] = (first / gain - (node * vref - own[0])) / lsb
     return errors
 
 
-def modelled_steps(array, vref, temp_c):
-    """Residues of the charge model on the array's own threshold path, as {cycle: (r1, r2)}."""
-    forced = {decision: q for decision, _, _, q in STEP_PATH}
+def modelled_steps(array, vref, temp_c, path=STEP_PATH, inputs=STEP_INPUTS, pairs=STEP_PAIRS, forced=None):
+    """Residues of the charge model on a path, as {cycle: (r1, r2)}; the inputs are in volts."""
+    if forced is None:
+        forced = {decision: q for decision, _, _, q in path}
     settings = converter.Settings(vref=vref, temp_c=temp_c)
     residues = {}
-    for vin in STEP_INPUTS:
-        engine = converter.Engine(array, np.array([vin]), settings)
-        converter.redundant(engine, forced={k: forced.get(k, 1) for k in range(1, 14)})
-        for decision, cycle, _, _ in STEP_PATH:
+    for decision, cycle, _, _ in path:
+        for vin in pairs.get(decision, inputs):
+            engine = converter.Engine(array, np.array([vin]), settings)
+            converter.redundant(engine, forced={k: forced.get(k, 1) for k in range(1, 14)})
             residues.setdefault(cycle, []).append(float(engine.residues[decision][0]))
     return {cycle: tuple(values) for cycle, values in residues.items()}
 
@@ -166,7 +179,9 @@ def measure(corner, mismatch=True):
     parsed = array_netlist.read(corner.netlist)
     units = blocks.unit_capacitors(corner, UNIT_SEEDS, parsed.unit_size)
     unit_cap, unit_sigma = units.mean(), units.std(ddof=1) / units.mean()
-    total, coupling, to_plate = blocks.array_capacitances(corner, parsed)
+    steps, level = blocks.array_steps(corner)
+    rechecks = blocks.array_rechecks(corner)
+    total, coupling, to_plate = blocks.array_capacitances(corner, parsed, level)
     array = array_from(parsed, total, coupling, to_plate, unit_cap)
 
     noise, cin = blocks.comparator_noise(corner)
@@ -179,13 +194,18 @@ def measure(corner, mismatch=True):
     else:
         offsets = blocks.comparator_offsets(corner, OFFSET_SEEDS[:1], mismatch=False)
 
-    simulated = step_errors(blocks.array_steps(corner), STEP_INPUTS, corner.vref)
+    simulated = step_errors(steps, STEP_INPUTS, corner.vref)
     modelled = step_errors(modelled_steps(array, corner.vref, corner.temp_c), STEP_INPUTS, corner.vref)
+    recheck_inputs = tuple(fraction * corner.vref for fraction in RECHECK_INPUTS)
+    simulated.update(step_errors(rechecks, recheck_inputs, corner.vref, pairs={}, path=RECHECK_PATH))
+    modelled.update(step_errors(modelled_steps(array, corner.vref, corner.temp_c, RECHECK_PATH, recheck_inputs, {},
+                                               RECHECK_FORCED),
+                                recheck_inputs, corner.vref, pairs={}, path=RECHECK_PATH))
     shift = {decision: simulated[decision] - modelled[decision] for decision in simulated}
     shift.update({decision: shift[source] for decision, source in BORROWED.items()})
     table = [(decision, simulated[decision], modelled[decision]) for decision in sorted(simulated)]
     return Parameters(array, unit_cap, unit_sigma, offsets, noise, cin, wire, shift, table,
-                      corner.vref, corner.temp_c)
+                      corner.vref, corner.temp_c, level)
 
 
 def at_this_corner(tool, mismatch=True):

@@ -7,6 +7,9 @@ SECONDARY_UNITS = (4, 4, 8, 16, 32, 64)
 MAIN_BASE = (0, 2, 4, 7, 11, 16, 22)
 SECONDARY_BASE = (29, 32, 35, 39, 44, 50)
 GROUPS = 57
+# Every section but M1 parks one group high from the end of tracking until it is placed: one of the two units
+# of M2, the second group (a quarter of the section) of every other.
+PARKED = (MAIN_BASE[1],) + tuple(base + 1 for base in MAIN_BASE[2:]) + tuple(base + 1 for base in SECONDARY_BASE)
 
 
 @dataclass
@@ -29,6 +32,7 @@ class Result:
     decisions: list = field(default_factory=list)
     rechecks: list = field(default_factory=list)   # (j, r, agreed)
     levels: list = field(default_factory=list)     # lvl vector at every decision
+    cycles: dict = field(default_factory=dict)     # lvl vector in every cycle from 3 (D1) to 15 (D13)
 
 
 def section_groups(units, high):
@@ -63,13 +67,17 @@ def convert(compare):
     # D1, D2 on the main
     node[1] = 128
     main_high = 1
+    for group in PARKED:
+        levels[group] = 1
     _set_section(levels, MAIN_BASE[0], MAIN_UNITS[0], 1)
+    result.cycles[3] = list(levels)
     bit[1] = decide(1, "main", main_high, 2)
     node[2] = node[1] + (2 * bit[1] - 1) * 64
 
     target = node[2] >> 6
     _set_section(levels, MAIN_BASE[1], MAIN_UNITS[1], target - main_high)
     main_high = target
+    result.cycles[4] = list(levels)
     bit[2] = decide(2, "main", main_high, 4)
 
     secondary_high = 0
@@ -80,6 +88,7 @@ def convert(compare):
         _set_section(levels, SECONDARY_BASE[j - 1], SECONDARY_UNITS[j - 1],
                      target - secondary_high)
         secondary_high = target
+        result.cycles[2 * j + 3] = list(levels)
         if bit[j + 1] != bit[j]:
             r = decide(2 * j + 1, "secondary", secondary_high, 2 ** (j + 1), recheck=True)
             result.rechecks.append((j, r, r == bit[j]))
@@ -93,6 +102,7 @@ def convert(compare):
         target = node[j + 2] >> (6 - j)
         _set_section(levels, MAIN_BASE[j + 1], MAIN_UNITS[j + 1], target - main_high)
         main_high = target
+        result.cycles[2 * j + 4] = list(levels)
         bit[j + 2] = decide(2 * j + 2, "main", main_high, 2 ** (j + 2))
 
     # D13: S6 joins, secondary re-driven greedily to H + 2 b7 - 1
@@ -102,6 +112,7 @@ def convert(compare):
         _set_section(levels, SECONDARY_BASE[section], SECONDARY_UNITS[section], high)
         remaining -= high
     node8 = node[7] + 2 * bit[7] - 1
+    result.cycles[15] = list(levels)
     d13 = decide(13, "both", node8, 256)
     result.code = node8 - 1 + d13
     return result

@@ -2,7 +2,8 @@
 // which the main array tests node after node, the secondary re-checks a main decision whenever the next one toggles,
 // and D13 tests the last node on both arrays joined. The comparator output q is sampled in a single flip-flop, which
 // picks one of two next states registered a cycle earlier for q = 0 and q = 1. A two-flop synchroniser on pd drives
-// pda and drops any conversion that power-down cuts short.
+// pda and drops any conversion that power-down cuts short. Until a section joins, its quarter group is parked high,
+// which keeps its floating top within the rails' reach of vcm.
 
 module sar_ctrl (
     input  logic        clk,
@@ -16,7 +17,7 @@ module sar_ctrl (
     output logic [6:2]  js,
     output logic        stm,
     output logic        sts,
-    output logic        nrst,
+    output logic        tref,
     output logic        cen,
     output logic        pda,
     output logic [7:0]  dout,
@@ -30,7 +31,6 @@ module sar_ctrl (
     logic [56:0] levels;
     logic        stm;
     logic        sts;
-    logic        nrst;
     logic        cen;
     logic [7:0]  code;
   } search_t;
@@ -93,6 +93,18 @@ module sar_ctrl (
     return levels;
   endfunction
 
+  // Every section but M1 parks one plate group high from the end of tracking until it is placed: the quarter
+  // group (the second largest), or one of the two units of M2. Its top then stays within 0.8 V under vcm for
+  // any input, inside the oxide limit at the highest supply, and well under the off switches' gates.
+  function automatic logic [56:0] park(logic [56:0] levels);
+    levels[main_base(2)] = 1'b1;
+    for (int k = 3; k <= 7; k++)
+      levels[main_base(k) + 1] = 1'b1;
+    for (int k = 1; k <= 6; k++)
+      levels[secondary_base(k) + 1] = 1'b1;
+    return levels;
+  endfunction
+
   // Node k on the main, in units of its 2^k joined units: b1 .. b(k-1) followed by a 1
   function automatic logic [7:0] node_units(logic [7:1] bits, int k);
     logic [7:0] units;
@@ -113,13 +125,12 @@ module sar_ctrl (
     logic [7:1] bits;
     n = s;
     bits = s.bits;
-    n.nrst = 1'b0;
     n.stm = 1'b1;
     n.sts = 1'b0;
     n.cen = 1'b1;
 
     if (cycle == 4'd2) begin
-      n.levels = place(n.levels, main_base(1), main_width(1), 8'd1);
+      n.levels = place(park(n.levels), main_base(1), main_width(1), 8'd1);
       n.main_high = 8'd1;
 
     end else if (cycle == 4'd3) begin
@@ -140,7 +151,6 @@ module sar_ctrl (
       if (bits[j + 1] != bits[j]) begin
         n.stm = 1'b0;
         n.sts = 1'b1;
-        n.nrst = 1'b1;
       end
 
     end else if (cycle >= 4'd5 && cycle <= 4'd13) begin
@@ -150,7 +160,6 @@ module sar_ctrl (
         bits[j] = decision;
         bits[j + 1] = !decision;
       end
-      n.nrst = s.sts;
       target = node_units(bits, j + 2);
       n.levels = place(n.levels, main_base(j + 2), main_width(j + 2), target - s.main_high);
       n.main_high = target;
@@ -199,10 +208,12 @@ module sar_ctrl (
 
   assign phase_next = (pd_meta || pd_sync) ? 4'd0 : phase + 4'd1;
 
+  // tref puts the top resets on vref for the first tracking cycle, and in power-down, and on vcm otherwise.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase <= 4'd0;
       trk <= 1'b1;
+      tref <= 1'b1;
       track <= 1'b1;
       jm <= '0;
       js <= '0;
@@ -210,6 +221,7 @@ module sar_ctrl (
     end else begin
       phase <= phase_next;
       trk <= !pd_meta && phase_next <= 4'd2;
+      tref <= phase_next == 4'd0;
       track <= pd_meta || phase_next <= 4'd2;
       for (int k = 2; k <= 7; k++)
         jm[k] <= !pd_meta && phase_next >= 4'(2 * k);
@@ -252,13 +264,16 @@ module sar_ctrl (
     end
   end
 
+  // The decision flop has no reset: in reset both candidates are the idle state, so current does not depend on
+  // it, and a flop without reset is the faster launch into the 2.5 ns output budget.
+  always_ff @(posedge clk)
+    q_reg <= q;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      q_reg <= 1'b0;
       candidate0 <= idle(8'd0);
       candidate1 <= idle(8'd0);
     end else begin
-      q_reg <= q;
       candidate0 <= next0;
       candidate1 <= next1;
     end
@@ -266,7 +281,6 @@ module sar_ctrl (
   assign lvl = current.levels;
   assign stm = current.stm;
   assign sts = current.sts;
-  assign nrst = current.nrst;
   assign cen = current.cen;
   assign dout = current.code;
 

@@ -4,7 +4,7 @@
 // ascending range makes node k bit k. It also takes ports in the order of Verilator's class, which keeps declaration
 // order within one width but puts narrower ports first, and it cannot carry a port wider than 32 bits. We therefore
 // split the 84 outputs into three ports of 28 bits. The nodes then run din[0:3] = clk, rst_n, pd, q and outputs
-// 0 to 83 = lvl0..lvl56, trk, rst, jm2..jm7, js2..js6, stm, sts, nrst, cen, pda, dvalid, dout0..dout7.
+// 0 to 83 = lvl0..lvl56, trk, rst, jm2..jm7, js2..js6, stm, sts, tref, cen, pda, dvalid, dout0..dout7.
 
 /* verilator lint_off ASCRANGE */
 module sar_ctrl_cosim (
@@ -19,15 +19,15 @@ module sar_ctrl_cosim (
   logic [7:2]  jm;
   logic [6:2]  js;
   logic [7:0]  dout;
-  logic        trk, rst, stm, sts, nrst, cen, pda, dvalid;
+  logic        trk, rst, stm, sts, tref, cen, pda, dvalid;
   logic [83:0] nodes;
 
   sar_ctrl controller (
       .clk(din[0]), .rst_n(din[1]), .pd(din[2]), .q(din[3]),
-      .lvl, .trk, .rst, .jm, .js, .stm, .sts, .nrst, .cen, .pda, .dout, .dvalid
+      .lvl, .trk, .rst, .jm, .js, .stm, .sts, .tref, .cen, .pda, .dout, .dvalid
   );
 
-  assign nodes = {dout, dvalid, pda, cen, nrst, sts, stm, js, jm, rst, trk, lvl};
+  assign nodes = {dout, dvalid, pda, cen, tref, sts, stm, js, jm, rst, trk, lvl};
 
   always_comb
     for (int k = 0; k < 28; k++) begin

@@ -5,8 +5,9 @@
 * preamps
 * Each array keeps its own preamp on its own top, so no capacitance moves between the arrays and no
 * input device meets a top at a new level. Both preamps run at all times, each against its own
-* reference sample capacitor. The cascode gates sit on vdda because no second bias line reaches the block.
-* That leaves 0.21 V across the cascodes at ff and 0.39 V across the input pair at ss.
+* reference sample capacitor, with their inputs near vcm (0.84 V at ff and 85 C to 1.03 V at ss and
+* -40 C), which only lvt pairs follow with their tails saturated. The cascode gates sit on vdda because no
+* second bias line reaches the block.
 xmtailm1 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of nine copies of sar_bias xmn1, 17 uA a preamp at tt
 xmtailm2 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 2 of xmtailm1
 xmtailm3 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 3 of xmtailm1
@@ -16,8 +17,8 @@ xmtailm6 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xmtailm7 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 7 of xmtailm1
 xmtailm8 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 8 of xmtailm1
 xmtailm9 ptailm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 9 of xmtailm1
-xmin1m pcnm inrm ptailm vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.44 um2 for 11 mV pair offset sigma, gm/ID 10 at 8.7 uA/um (L = 0.5 table)
-xmin2m pcpm inm ptailm vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ matched to xmin1m, 2.1 fF on the main top
+xmin1m pcnm inrm ptailm vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.44 um2 within the Ctop budget, 10 mV pair offset sigma; lvt keeps the tail 0.17 V at vcm = 0.83 V
+xmin2m pcpm inm ptailm vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ matched to xmin1m, 2.1 fF on the main top
 xmc1m ponm vdda pcnm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ removes the Miller capacitance and shields the top from the latch
 xmc2m popm vdda pcpm vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xmc1m
 xrl1m vdda ponm vssa sky130_fd_pr__res_high_po_0p35 l=61 $ 62 kohm, 0.6 V drop, gain 6.1 at tt
@@ -34,8 +35,8 @@ xmtails6 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xmtails7 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 7 of xmtails1
 xmtails8 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 8 of xmtails1
 xmtails9 ptails vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 9 of xmtails1
-xmin1s pcns inrs ptails vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.44 um2 for 11 mV pair offset sigma, gm/ID 10 at 8.7 uA/um (L = 0.5 table)
-xmin2s pcps ins ptails vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ matched to xmin1s, 2.1 fF on the secondary top
+xmin1s pcns inrs ptails vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ matched to xmin1m
+xmin2s pcps ins ptails vssa sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ matched to xmin1s, 2.1 fF on the secondary top
 xmc1s pons vdda pcns vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ removes the Miller capacitance and shields the top from the latch
 xmc2s pops vdda pcps vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xmc1s
 xrl1s vdda pons vssa sky130_fd_pr__res_high_po_0p35 l=61 $ 62 kohm, 0.6 V drop, gain 6.1 at tt
@@ -45,32 +46,43 @@ xcl2s pops vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcl1s
 
 * second gain stages
 * One gain stage more in each path divides the offset of each path's own latch pair, which the storage
-* below cannot reach, by 3.3 more, so that the main and secondary paths differ by well under a quarter LSB.
-* Its own offset is stored with the first stage's. Its swing is kept to 0.45 V, because a stored plate
-* pushed above vdda forward-biases its storage switch and loses charge (a gain of 6 did, by 0.5 V).
+* below cannot reach, by 6 more, so that the main and secondary paths differ by well under a quarter LSB.
+* It takes the first stage through its own storage capacitors, so the first stage's offset never reaches
+* it: stored through both gains, a 37 mV pair offset had held one second stage against its rail. Its
+* output swings by at most 0.8 V, which keeps every stored plate at least 0.1 V under vdda.
 xm2tm1 p2tm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of five copies of sar_bias xmn1, 9.5 uA at tt
 xm2tm2 p2tm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 2 of xm2tm1
 xm2tm3 p2tm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 3 of xm2tm1
 xm2tm4 p2tm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 4 of xm2tm1
 xm2tm5 p2tm vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 5 of xm2tm1
-xm2am o2pm ponm p2tm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID about 15 at 2.4 uA/um
-xm2bm o2nm popm p2tm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm2am
-xr2am vdda o2pm vssa sky130_fd_pr__res_high_po_0p35 l=46 $ 47 kohm, 0.22 V drop, gain 3.3 and at most 0.45 V of swing
-xr2bm vdda o2nm vssa sky130_fd_pr__res_high_po_0p35 l=46 $ matched to xr2am
+xm2am o2pm g2pm p2tm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID about 15 at 2.4 uA/um
+xm2bm o2nm g2nm p2tm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm2am
+xr2am vdda o2pm vssa sky130_fd_pr__res_high_po_0p35 l=83 $ 85 kohm, 0.4 V drop, gain 6
+xr2bm vdda o2nm vssa sky130_fd_pr__res_high_po_0p35 l=83 $ matched to xr2am
 
 xm2ts1 p2ts vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of five copies of sar_bias xmn1, 9.5 uA at tt
 xm2ts2 p2ts vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 2 of xm2ts1
 xm2ts3 p2ts vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 3 of xm2ts1
 xm2ts4 p2ts vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 4 of xm2ts1
 xm2ts5 p2ts vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy 5 of xm2ts1
-xm2as o2ps pons p2ts vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID about 15 at 2.4 uA/um
-xm2bs o2ns pops p2ts vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm2as
-xr2as vdda o2ps vssa sky130_fd_pr__res_high_po_0p35 l=46 $ 47 kohm, 0.22 V drop, gain 3.3 and at most 0.45 V of swing
-xr2bs vdda o2ns vssa sky130_fd_pr__res_high_po_0p35 l=46 $ matched to xr2as
+xm2as o2ps g2ps p2ts vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID about 15 at 2.4 uA/um
+xm2bs o2ns g2ns p2ts vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm2as
+xr2as vdda o2ps vssa sky130_fd_pr__res_high_po_0p35 l=83 $ 85 kohm, 0.4 V drop, gain 6
+xr2bs vdda o2ns vssa sky130_fd_pr__res_high_po_0p35 l=83 $ matched to xr2as
+
+* first-stage offset storage, on the second stages' gates while rst is high
+xcs1m g2pm ponm sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF against about 8 fF of gate and Miller, 0.83 of the first stage's swing
+xcs2m g2nm popm sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ matched to xcs1m
+xms1m g2pm azb vaz vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the gate on vaz
+xms2m g2nm azb vaz vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xms1m
+xcs1s g2ps pons sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ matched to xcs1m
+xcs2s g2ns pops sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ matched to xcs1m
+xms1s g2ps azb vaz vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xms1m
+xms2s g2ns azb vaz vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xms1m
 
 * output offset storage, one pair of capacitors a preamp
-* While rst is high every input sits at vref and every latch-side plate is held on vaz (vref), so each pair
-* stores the output offset of its own two stages, and the plates stay inside the rails whatever that offset.
+* While rst is high every input sits at vcm and every latch-side plate is held on vaz (vref), so each pair
+* stores the output offset of its second stage, and the plates stay inside the rails whatever that offset.
 xcc1m lgpm o2pm sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF against about 5 fF of latch gate, 0.8 of the swing, and a 6 ns settling while rst is high
 xcc2m lgnm o2nm sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched to xcc1m
 xmaz1m lgpm azb vaz vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 0.3 ns on xcc1m at 1.2 V

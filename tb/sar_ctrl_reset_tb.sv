@@ -10,7 +10,7 @@ module sar_ctrl_reset_tb;
   logic        pd = 1'b0;
   logic        q = 1'b0;
   logic [56:0] lvl;
-  logic        trk, rst, stm, sts, nrst, cen, pda, dvalid;
+  logic        trk, rst, stm, sts, tref, cen, pda, dvalid;
   logic [7:2]  jm;
   logic [6:2]  js;
   logic [7:0]  dout;
@@ -24,7 +24,7 @@ module sar_ctrl_reset_tb;
   int          samples = 0;
   int          seed = 7;
 
-  assign outputs = {dout, dvalid, pda, cen, nrst, sts, stm, js, jm, rst, trk, lvl};
+  assign outputs = {dout, dvalid, pda, cen, tref, sts, stm, js, jm, rst, trk, lvl};
 
   task automatic sample();
     for (int k = 0; k < 84; k++)

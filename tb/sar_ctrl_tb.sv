@@ -12,7 +12,7 @@ module sar_ctrl_tb;
   logic        pd = 1'b0;
   logic        q = 1'b0;
   logic [56:0] lvl;
-  logic        trk, rst, stm, sts, nrst, cen, pda, dvalid;
+  logic        trk, rst, stm, sts, tref, cen, pda, dvalid;
   logic [7:2]  jm;
   logic [6:2]  js;
   logic [7:0]  dout;
@@ -72,6 +72,14 @@ module sar_ctrl_tb;
     if (lvl[base + width])
       high += 1;
     return high;
+  endfunction
+
+  // An unplaced section shows its parked plate group alone: one unit of M2, the second group of any other
+  function automatic bit parked(int base, int width);
+    for (int i = 0; i <= width; i++)
+      if (lvl[base + i] !== ((width == 1) ? (i == 0) : (i == 1)))
+        return 1'b0;
+    return 1'b1;
   endfunction
 
   // Threshold that the array presents to the comparator, as high units over connected units
@@ -189,14 +197,13 @@ module sar_ctrl_tb;
   int cycle = 0;
   bit expect_valid;
   bit [15:0] pda_history = '0;
-  bit previous_stm, previous_sts;
   int previous_high, previous_units;
 
-  function automatic void check_idle(string where, bit reset_open);
-    if (trk !== !down || rst !== !reset_open || stm !== 1'b1 || sts !== 1'b0 || nrst !== 1'b0 || cen !== 1'b0
+  function automatic void check_idle(string where, bit reset_open, bit on_vref);
+    if (trk !== !down || rst !== !reset_open || stm !== 1'b1 || sts !== 1'b0 || tref !== on_vref || cen !== 1'b0
         || lvl !== '0 || jm !== '0 || js !== '0)
-      fail($sformatf("%s: trk %b rst %b stm %b sts %b nrst %b cen %b lvl %h jm %b js %b",
-                     where, trk, rst, stm, sts, nrst, cen, lvl, jm, js));
+      fail($sformatf("%s: trk %b rst %b stm %b sts %b tref %b cen %b lvl %h jm %b js %b",
+                     where, trk, rst, stm, sts, tref, cen, lvl, jm, js));
   endfunction
 
   always @(posedge clk) begin
@@ -234,7 +241,7 @@ module sar_ctrl_tb;
           fail("dvalid for a conversion that overlapped pda");
       end
       if (down) begin
-        check_idle("power-down", 1'b0);
+        check_idle("power-down", 1'b0, 1'b1);
         job_rechecks = 0;
       end else if (cycle == 0) begin
         if (job + 1 >= Jobs)
@@ -262,27 +269,27 @@ module sar_ctrl_tb;
       array_threshold(high, units);
       q = 1'(random_word());
       if (down) begin
-        check_idle("power-down", 1'b0);
+        check_idle("power-down", 1'b0, 1'b1);
       end else if (cycle <= 2) begin
-        check_idle($sformatf("track cycle %0d", cycle), cycle == 2);
-        previous_stm = 1'b1;
-        previous_sts = 1'b0;
+        check_idle($sformatf("track cycle %0d", cycle), cycle == 2, cycle == 0);
       end else begin
         index = cycle - 2;
-        if (trk !== 1'b0 || rst !== 1'b0 || cen !== (expected_half[index] != None))
-          fail($sformatf("D%0d: trk %b rst %b cen %b", index, trk, rst, cen));
+        if (trk !== 1'b0 || rst !== 1'b0 || tref !== 1'b0 || cen !== (expected_half[index] != None))
+          fail($sformatf("D%0d: trk %b rst %b tref %b cen %b", index, trk, rst, tref, cen));
+        for (int k = 2; k <= 7; k++)
+          if (cycle < 2 * k && !parked(main_base(k), main_width(k)))
+            fail($sformatf("D%0d: M%0d not parked", index, k));
+        for (int k = 1; k <= 6; k++)
+          if (cycle < 2 * k + 3 && !parked(secondary_base(k), secondary_width(k)))
+            fail($sformatf("D%0d: S%0d not parked", index, k));
         for (int k = 2; k <= 7; k++)
           if (jm[k] !== (cycle >= 2 * k))
             fail($sformatf("D%0d: jm%0d %b", index, k, jm[k]));
         for (int k = 2; k <= 6; k++)
           if (js[k] !== (cycle >= 2 * k + 3))
             fail($sformatf("D%0d: js%0d %b", index, k, js[k]));
-        if (index == 13) begin
-          if (stm !== 1'b1 || sts !== 1'b1 || nrst !== 1'b0)
-            fail($sformatf("D13: stm %b sts %b nrst %b", stm, sts, nrst));
-        end else if (nrst !== (stm != previous_stm || sts != previous_sts))
-          fail($sformatf("D%0d: nrst %b on a move from %b%b to %b%b", index, nrst,
-                         previous_stm, previous_sts, stm, sts));
+        if (index == 13 && (stm !== 1'b1 || sts !== 1'b1))
+          fail($sformatf("D13: stm %b sts %b", stm, sts));
         if (sts === 1'b1 && stm === 1'b0)
           job_rechecks++;
 
@@ -299,8 +306,6 @@ module sar_ctrl_tb;
           q = stream[index];
         else
           q = vin * units > 256.0 * high;
-        previous_stm = stm;
-        previous_sts = sts;
         previous_high = high;
         previous_units = units;
       end

@@ -58,7 +58,7 @@ def test_own_plates_ground_and_reference_move_nothing(capsys):
         kinds[words[0]] = " ".join(words[2:])
     assert kinds["b0"] == "own plate"
     assert kinds["vssa"] == "ground"
-    assert kinds["vref"] == "static"
+    assert kinds["vrst"] == "static"
 
 
 def test_garbled_netlist_fails_without_a_table(capsys):

@@ -15,7 +15,11 @@ import figures  # noqa: E402
 import array_netlist as netlist  # noqa: E402
 import params  # noqa: E402
 import run  # noqa: E402
+import search  # noqa: E402
 import sweep  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "model", "decks"))
+import make_array_rechecks  # noqa: E402
 
 VREF = 1.2
 LSB = VREF / 256
@@ -289,10 +293,15 @@ def test_wire_loads_read_and_garbled():
         params.wire_loads(os.path.join(CASES, "model_top_no_ts.spice"))
 
 
+def ideal_step_residues(pairs=params.STEP_PAIRS):
+    # residues of an ideal step: a (node vref - vin) with a = 0.5, at each decision's own inputs
+    return {cycle: tuple(0.5 * (node * VREF - vin) for vin in pairs.get(decision, params.STEP_INPUTS))
+            for decision, cycle, node, _ in params.STEP_PATH}
+
+
 def test_step_errors_known_and_wrong_sign():
-    # residues of an ideal step: a (node vref - vin) with a = 0.5
     inputs = params.STEP_INPUTS
-    residues = {cycle: tuple(0.5 * (node * VREF - vin) for vin in inputs) for _, cycle, node, _ in params.STEP_PATH}
+    residues = ideal_step_residues()
     shifted = dict(residues)
     shifted[3] = tuple(value + 0.5 * LSB for value in residues[3])
     errors = params.step_errors(shifted, inputs, VREF)
@@ -302,6 +311,68 @@ def test_step_errors_known_and_wrong_sign():
     rising[4] = (residues[4][1], residues[4][0])
     with pytest.raises(params.ParameterError):
         params.step_errors(rising, inputs, VREF)
+
+
+def test_step_errors_read_d2_at_its_own_pair():
+    # D2's pair lies 2 LSB either side of its node; residues taken at the first two inputs instead are
+    # read against the wrong inputs and give D2 a large error, every other decision none
+    inputs = params.STEP_INPUTS
+    assert params.STEP_PAIRS[2] == pytest.approx((66 * LSB, 62 * LSB))
+    assert params.step_errors(ideal_step_residues(), inputs, VREF)[2] == pytest.approx(0.0, abs=1e-9)
+    errors = params.step_errors(ideal_step_residues(pairs={}), inputs, VREF)
+    assert abs(errors[2]) > 10
+    assert all(errors[k] == pytest.approx(0.0, abs=1e-9) for k in errors if k != 2)
+
+
+def test_recheck_errors_known_and_wrong_sign():
+    # the re-check path's residues of an ideal step, then D9 (cycle 11) 0.25 LSB of residue high: 0.5 LSB of error
+    inputs = tuple(fraction * VREF for fraction in params.RECHECK_INPUTS)
+    residues = {cycle: tuple(0.5 * (node * VREF - vin) for vin in inputs)
+                for _, cycle, node, _ in params.RECHECK_PATH}
+    residues[11] = tuple(value + 0.25 * LSB for value in residues[11])
+    errors = params.step_errors(residues, inputs, VREF, pairs={}, path=params.RECHECK_PATH)
+    assert sorted(errors) == [5, 7, 9, 11]
+    assert errors[9] == pytest.approx(0.5, abs=1e-9)
+    assert all(errors[k] == pytest.approx(0.0, abs=1e-9) for k in (5, 7, 11))
+    residues[7] = (residues[7][1], residues[7][0])
+    with pytest.raises(params.ParameterError):
+        params.step_errors(residues, inputs, VREF, pairs={}, path=params.RECHECK_PATH)
+
+
+def test_recheck_path_is_the_decks_and_reads_each_node():
+    # the deck's forced path and the model's are one, and on it every re-check compares ts at its own node
+    deck_path = make_array_rechecks.PATHS["alternating"]
+    assert {k: v for k, v in ALTERNATING.items() if k < 13} == params.RECHECK_FORCED == deck_path["q"]
+    result = search.convert(lambda index, half, high, units: params.RECHECK_FORCED.get(index, 1))
+    seen = {d.index: (d.half, d.node) for d in result.decisions}
+    for decision, cycle, node, _ in params.RECHECK_PATH:
+        assert seen[decision] == ("secondary", round(node * 256))
+        assert (decision, cycle) in deck_path["read"]
+    assert tuple(lsb / 256 for lsb in deck_path["inputs"]) == pytest.approx(params.RECHECK_INPUTS)
+
+
+def test_recheck_deck_parks_and_places_s1():
+    # S1's second group is parked high from cycle 3 and goes low when S1 takes its node in cycle 5 (D3)
+    levels = make_array_rechecks.cycle_levels("alternating")
+    assert levels[3][30] == 1 and levels[4][30] == 1 and levels[5][30] == 0
+    assert levels[3][29] == 0 and levels[5][29] == 1
+    inputs = make_array_rechecks.PATHS["alternating"]["inputs"]
+    assert inputs[0] > 168 > inputs[1]
+
+
+def test_recheck_residues_read_and_missing(monkeypatch):
+    lines = "".join(f"alternating cycle {c}: residue1 {0.01 * c} residue2 {-0.01 * c} strobe 18.2 ns\n" for c in (7, 9, 11, 13))
+    text = "vcm_level = 0.94\n" + lines
+    def corner(texts):
+        found = printing(monkeypatch, texts)
+        found.netlist, found.vref = "array.spice", VREF
+        return found
+
+    residues = blocks.array_rechecks(corner([text]))
+    assert residues[9] == pytest.approx((0.09, -0.09))
+    for garbled in (text.replace("cycle 13:", "cycle 13 "), text.replace("vcm_level = 0.94", "vcm_level = 1.5")):
+        with pytest.raises(blocks.BlockError):
+            blocks.array_rechecks(corner([garbled]))
 
 
 def ideal_parameters(offsets):

@@ -10,7 +10,7 @@ import gen_array  # noqa: E402
 
 UNIT_FF = 53.0          # cap_mim_m3_1 5 um by 5 um at tt
 GROUND = {"vssa", "0", "gnd", "vsubs"}
-STATIC = {"vdda", "vref"}
+STATIC = {"vdda", "vrst"}
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 

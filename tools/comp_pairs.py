@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from array_coupling import NetlistError, read  # noqa: E402
 
 PAIRS = [("lgpm", "lgnm"), ("lgps", "lgns"), ("dam", "dbm"), ("das", "dbs"), ("la", "lb"), ("da", "db"),
-         ("popm", "ponm"), ("pops", "pons"), ("o2pm", "o2nm"), ("o2ps", "o2ns")]
+         ("popm", "ponm"), ("pops", "pons"), ("g2pm", "g2nm"), ("g2ps", "g2ns"), ("o2pm", "o2nm"), ("o2ps", "o2ns")]
 QUIET = {"vdda", "vssa", "vbn", "vaz", "inm", "ins", "inrm", "inrs"}
 
 # The latch pairs' source nodes are each their own mirror image, so each is matched against itself: its
@@ -22,7 +22,7 @@ MIRRORED = PAIRS + [("pcpm", "pcnm"), ("pcps", "pcns"), ("sa", "ra")]
 IMAGE = {}
 for first, second in MIRRORED:
     IMAGE[first], IMAGE[second] = second, first
-PREAMPS = {path: {net + path + end for net in ("pop", "pon", "pcp", "pcn", "o2p", "o2n", "lgp", "lgn")
+PREAMPS = {path: {net + path + end for net in ("pop", "pon", "pcp", "pcn", "g2p", "g2n", "o2p", "o2n", "lgp", "lgn")
                   for end in ("", "/r")} | {"ptail" + path, "p2t" + path} for path in "ms"}
 
 

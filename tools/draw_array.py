@@ -714,8 +714,8 @@ def draw_trunks(drawing, nets, trunk_y, spans, ports):
 
 def buses(port_list, units, mosfets):
     """Top trunks for the nets that a switch joins to a top plate, which must see nothing but ground;
-    everything else (gates, vref, the delay inverters' nets) goes to the gate bus."""
-    static = {"vdda", "vssa", "vref"}
+    everything else (gates, vrst, the delay inverters' nets) goes to the gate bus."""
+    static = {"vdda", "vssa", "vrst"}
     tops = [top for _, _, top in gen_array.sections()]
     sensitive = {top for _, top, _ in units} | set(tops)
     grown = True

@@ -10,7 +10,7 @@ import gdstk
 TAIL_COPIES = 9       # copies of sar_bias xmn1 in each first-stage tail
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
-    "hvtp": (78, 44), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "npc": (95, 20),
+    "hvtp": (78, 44), "lvtn": (125, 44), "poly": (66, 20), "polyres": (66, 13), "rpm": (86, 20), "npc": (95, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
 }
@@ -24,7 +24,7 @@ INPUT_HEAD_Y = 0.275
 SD_Y = 0.43          # source and drain contacts below the diffusion, on li
 INPUT_REGION = 1.0   # between an input gate and its neighbours of other nets
 STRIP_GAP = 0.7
-IMPLANT_GAP = 1.3    # between strips with and without hvtp
+IMPLANT_GAP = 1.3    # between strips of different threshold implants
 
 # channels and spines
 TRACK = 0.2
@@ -32,6 +32,7 @@ TRACK_PITCH = 0.5
 FIRST_TRACK = 0.6    # from the nearest shape of the row
 SPINE = 0.4
 SPINE_PITCH = 0.75
+FLOATING_PITCH = 1.5  # from the spine of a gate held only by its storage capacitor to any other net's
 ROW_GAP = 0.5
 
 # passives
@@ -52,7 +53,7 @@ class Drawing:
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(name)
         self.frame = (0.0, 0.0, 1)
-        self.merged = {"nwell": [], "hvtp": []}
+        self.merged = {"nwell": [], "hvtp": [], "lvtn": []}
 
     def at(self, x, y):
         dx, dy, sign = self.frame
@@ -78,8 +79,8 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x - 0.07, y - 0.07), (x + 0.07, y + 0.07), layer=number, datatype=16))
 
     def finish(self):
-        # Wells and hvtp closer than their spacing are joined; every well is on vdda.
-        for layer, gap in (("nwell", 1.27), ("hvtp", 0.38)):
+        # Wells and implants closer than their spacing are joined; every well is on vdda.
+        for layer, gap in (("nwell", 1.27), ("hvtp", 0.38), ("lvtn", 0.38)):
             grown = gdstk.offset(self.merged[layer], gap / 2, join="miter", use_union=True)
             for polygon in gdstk.offset(grown, -gap / 2, join="miter", use_union=True):
                 points = [(snap(x), snap(y)) for x, y in polygon.points]
@@ -125,14 +126,20 @@ def read_netlist(path):
     return header.group(1).split(), devices
 
 
-# The cell is drawn about one axis, x = 0: the side of each pair that ends on the latch's la is on the left
-# and its image on the right, for both preamps and both paths.
-SIDES = [("inm", "inrm"), ("ins", "inrs"), ("pcpm", "pcnm"), ("pcps", "pcns"), ("popm", "ponm"), ("pops", "pons"),
+# The cell is drawn about one axis, x = 0, for both preamps and both paths: the side of each pair that ends on
+# the latch's la is on the left and its image on the right. That side starts at the references, so the tops
+# enter right of the axis and no line crosses it ahead of the latch.
+SIDES = [("inrm", "inm"), ("inrs", "ins"), ("pcnm", "pcpm"), ("pcns", "pcps"), ("ponm", "popm"), ("pons", "pops"),
+         ("g2pm", "g2nm"), ("g2ps", "g2ns"),
          ("o2pm", "o2nm"), ("o2ps", "o2ns"), ("lgpm", "lgnm"), ("lgps", "lgns"), ("dam", "dbm"), ("das", "dbs"),
          ("da", "db"), ("la", "lb"), ("sa", "ra")]
 QUIET = {"vdda", "vssa", "vbn"}
-PREAMPS = {path: {net + path for net in ("pop", "pon", "o2p", "o2n", "p2t", "lgp", "lgn", "pcp", "pcn", "ptail")}
+PREAMPS = {path: {net + path for net in ("pop", "pon", "g2p", "g2n", "o2p", "o2n", "p2t", "lgp", "lgn", "pcp", "pcn",
+                                          "ptail")}
            for path in "ms"}
+# The second stages' gates float on their storage capacitors during a decision, and every bit of wiring
+# capacitance on them divides the first stage's swing.
+FLOATING = {"g2pm", "g2nm", "g2ps", "g2ns"}
 
 
 class Images:
@@ -188,7 +195,7 @@ class Strip:
         if any(device["model"] != self.model for device in real):
             raise SystemExit(f"strip {regions} mixes device kinds")
         self.polarity = "p" if "pfet" in self.model else "n"
-        self.hvt = self.model.endswith("_hvt")
+        self.implant = {"_hvt": "hvtp", "_lvt": "lvtn"}.get(self.model[-4:])
         for index, name in enumerate(gates):
             pair = {regions[index], regions[index + 1]}
             if name.startswith("~"):
@@ -286,10 +293,10 @@ class Strip:
         gates, centres, width = self.layout()
         x0, w = self.x, self.finger
         drawing.rect("diff", x0, 0, x0 + width, w)
-        implant = "psdm" if self.polarity == "p" else "nsdm"
-        drawing.rect(implant, x0 - 0.125, -0.125, x0 + width + 0.125, w + 0.125)
-        if self.hvt:
-            drawing.rect("hvtp", x0 - 0.18, -0.18, x0 + width + 0.18, w + 0.18)
+        select = "psdm" if self.polarity == "p" else "nsdm"
+        drawing.rect(select, x0 - 0.125, -0.125, x0 + width + 0.125, w + 0.125)
+        if self.implant:
+            drawing.rect(self.implant, x0 - 0.18, -0.18, x0 + width + 0.18, w + 0.18)
         if self.polarity == "p":
             drawing.rect("nwell", x0 - 0.18, -0.18, x0 + width + 0.18, w + 0.18)
 
@@ -447,8 +454,9 @@ class Capacitors:
         self.width = max(sum(devices[name]["w"] for name in row) + CAP_GAP * (len(row) - 1) for row in rows)
 
     def places(self):
-        """(device, x0, y0, side, direction) of each capacitor."""
-        found, y = [], 0.0
+        """(device, x0, y0, side, direction) of each capacitor; the first row stands on y and the others
+        below it."""
+        found, y = [], -CAP_GAP
         for index, row in enumerate(self.rows):
             height = max(self.devices[name]["w"] for name in row)
             x = self.x
@@ -457,14 +465,20 @@ class Capacitors:
                 direction = -1 if index or self.down else 1
                 found.append((name, x, self.y + (y - height if index else 0.0), side, direction))
                 x += side + CAP_GAP
-            y -= height + CAP_GAP
+            if index:
+                y -= height + CAP_GAP
         return found
 
+    def span(self):
+        """Lowest and highest capm edge."""
+        places = self.places()
+        return min(y0 for _, _, y0, _, _ in places), max(y0 + side for _, _, y0, side, _ in places)
+
     def top(self):
-        return self.y + self.side + TAB + 0.25
+        return self.span()[1] + TAB + 0.25
 
     def bottom(self):
-        return min(y for _, _, y, _, _ in self.places()) - TAB - 0.25
+        return self.span()[0] - TAB - 0.25
 
     def tab_x(self, x0, side):
         return x0 + 0.7 if self.hand > 0 else x0 + side - 0.7
@@ -768,8 +782,8 @@ class Router:
             for only, nets, x0, x1 in self.blocked[index]:
                 if (net not in nets if only else net in nets) and x + SPINE / 2 > x0 and x - SPINE / 2 < x1:
                     return False
-        return all(abs(x - sx) >= SPINE_PITCH for owner, sx, lo, hi, _ in self.spines
-                   if owner != net and lo <= high and low <= hi)
+        return all(abs(x - sx) >= (FLOATING_PITCH if FLOATING & {net, owner} else SPINE_PITCH)
+                   for owner, sx, lo, hi, _ in self.spines if owner != net and lo <= high and low <= hi)
 
     def choose(self, net, group, mirror):
         """A spine's x for the group, or None; with a mirror the spine's image at -x must be free too, and
@@ -951,7 +965,9 @@ def pack(items, start, direction, gap=STRIP_GAP, previous=None):
     """Places items one after another from start, leftwards for direction -1, and after previous if given."""
     x = start
     for item in items:
-        space = gap if previous is None or getattr(previous, "hvt", None) == getattr(item, "hvt", None) else IMPLANT_GAP
+        space = gap
+        if previous is not None and getattr(previous, "implant", None) != getattr(item, "implant", None):
+            space = max(gap, IMPLANT_GAP)
         if previous is not None:
             x += direction * space
         item.x = x if direction > 0 else x - item.width
@@ -981,12 +997,13 @@ def floor_plan(devices, image):
         return left + [item.mirrored(image) for item in left]
 
     def load_row(name, caps, loads, segments, **options):
-        """A stage's loads: the main path's capacitor at the axis and the secondary's at the outer edge, the
+        """A stage's loads: the main path's capacitors at the axis and the secondary's at the outer edge, the
         two resistors between them; no spine of one path crosses the other's part of the row."""
-        inside, outside = (Capacitors(devices, [[cap]], **options) for cap in caps)
+        inside, outside = (Capacitors(devices, column, **options) for column in caps)
         resistors = Resistors(devices, ["~"] + [loads[1]] * segments + ["~", "~"] + [loads[0]] * segments + ["~"])
         for cap in (inside, outside):
-            cap.y = snap((resistors.length - cap.side) / 2)
+            low, high = cap.span()
+            cap.y = snap((resistors.length - low - high) / 2)
         pack([inside, resistors, outside], -0.9, -1, gap=1.2)
         middle = resistors.x + resistors.width / 2
         bands = [(PREAMPS["s"], middle, inside.x + inside.width), (PREAMPS["m"], outside.x - 1.0, middle)]
@@ -994,45 +1011,47 @@ def floor_plan(devices, image):
 
     rows = []
 
-    # first-stage loads and their capacitors
-    loads = load_row("loads", ("xcl2m", "xcl2s"), ("xrl2m", "xrl2s"), 6)
+    # first-stage loads, their capacitors and the storage capacitors below them
+    # The storage capacitors' bottom plates take the loads' outputs and their top plates leave downwards, to
+    # the second stages' gates.
+    loads = load_row("loads", ([["xcl1m"], ["xcs1m"]], [["xcl1s"], ["xcs1s"]]), ("xrl1m", "xrl1s"), 4)
     inside, resistors, outside = loads.items[:3]
 
     # input pairs and tails at the array's edge
-    # Each input has a strip of its own, the tops left of the axis and the references right of it; the output
+    # Each input has a strip of its own, the references left of the axis and the tops right of it; the output
     # offset storage takes out the pair's offset, so it needs no common centroid. The tail copies have no
-    # mirror image, so the main tail stands left, between the two tops, and the secondary's right.
-    tails = [f"xmtailm{k}" for k in range(1, TAIL_COPIES + 1)]
-    inputs = [strip("ptailm pcpm ptailm", "xmin2m xmin2m"),
-              strip(" ".join((["ptailm", "vssa"] * TAIL_COPIES)[:TAIL_COPIES + 1]), " ".join(tails), tails),
-              strip("ptails pcps ptails", "xmin2s xmin2s")]
-    pack(inputs, -1.0, -1, gap=2.5)
+    # mirror image, so the main tail stands right, between the two tops, and the secondary's left.
     tails = [f"xmtails{k}" for k in range(1, TAIL_COPIES + 1)]
-    twin = facing(inputs[1], strip(" ".join((["vssa", "ptails"] * TAIL_COPIES)[:TAIL_COPIES + 1]), " ".join(tails), tails))
+    inputs = [strip("ptailm pcnm ptailm", "xmin1m xmin1m"),
+              strip(" ".join((["ptails", "vssa"] * TAIL_COPIES)[:TAIL_COPIES + 1]), " ".join(tails), tails),
+              strip("ptails pcns ptails", "xmin1s xmin1s")]
+    pack(inputs, -1.0, -1, gap=2.5)
+    tails = [f"xmtailm{k}" for k in range(1, TAIL_COPIES + 1)]
+    twin = facing(inputs[1], strip(" ".join((["vssa", "ptailm"] * TAIL_COPIES)[:TAIL_COPIES + 1]), " ".join(tails), tails))
     # The tails sit lower, their tops level with the pairs', so that the tops' spines grow no longer.
-    level = devices["xmin2m"]["w"] / 2 + inputs[0].head_y + inputs[0].head / 2
+    level = devices["xmin1m"]["w"] / 2 + inputs[0].head_y + inputs[0].head / 2
     for tail in (inputs[1], twin):
         tail.y = snap(level - devices["xmtailm1"]["w"] - 0.13)
     rows.append(Row("inputs", mirror_half([inputs[0], inputs[2]]) + [inputs[1], twin], edge=True, matched=True))
 
     # cascodes, each above the gap beside its own preamp's capacitor
-    cascodes = [strip("pcpm popm pcpm", "xmc2m xmc2m"), strip("pcps pops pcps", "xmc2s xmc2s")]
+    cascodes = [strip("pcnm ponm pcnm", "xmc1m xmc1m"), strip("pcns pons pcns", "xmc1s xmc1s")]
     for cascode, (right, left) in zip(cascodes, ((inside, resistors), (resistors, outside))):
         cascode.x = snap((left.x + left.width + right.x - cascode.width) / 2)
     rows.append(Row("cascodes", mirror_half(cascodes), flip=True, matched=True))
     rows.append(loads)
 
     # second-stage pairs
-    # Each pair is a cross-coupled quad over two rows, one finger of each device in each row, so that both
-    # centroids fall on the axis. The main pair stands on the axis, xm2am left of xm2bm in the upper row and
-    # right of it in the lower; the secondary's halves stand at the outer ends, the other way round. Every
-    # half has a dummy at each end. The main pair's gate lines cross the axis in the upper row and its drain
-    # lines in the lower, the secondary's the other way round, so no channel holds two crossing pairs.
+    # Each device has a finger in each of two rows, both on its own side of the axis, so that no line of its
+    # floating gate crosses the axis. A cross-coupled quad crossed them, which at the secondary's outer halves
+    # put 13 fF on each gate against the main's 9. The output storage takes out the offset that a gradient
+    # across the pair leaves. The main pair stands on the axis and the secondary's halves at the outer ends,
+    # every half with a dummy at each end.
     upper = centred([strip("o2pm o2pm p2tm o2nm o2nm", "~o2pm xm2am xm2bm ~o2nm")])
-    lower = centred([strip("o2nm o2nm p2tm o2pm o2pm", "~o2nm xm2bm xm2am ~o2pm")])
+    lower = centred([strip("o2pm o2pm p2tm o2nm o2nm", "~o2pm xm2am xm2bm ~o2nm")])
     tails = [f"xm2tm{k}" for k in range(1, 6)]
     left = [strip(" ".join(["p2tm", "vssa"] * 3), " ".join(tails), tails),
-            strip("o2ns o2ns p2ts p2ts", "~o2ns xm2bs ~p2ts")]
+            strip("o2ps o2ps p2ts p2ts", "~o2ps xm2as ~p2ts")]
     pack(left, upper[0].x, -1, previous=upper[0])
     outer = strip("o2ps o2ps p2ts p2ts", "~o2ps xm2as ~p2ts")
     outer.x = left[1].x
@@ -1044,15 +1063,23 @@ def floor_plan(devices, image):
     level = devices["xm2am"]["w"] / 2 + lower[0].head_y + lower[0].head / 2
     for tail in (left[0], twin):
         tail.y = snap(level - devices["xm2tm1"]["w"] - 0.13)
+
+    # second-stage gate switches
+    # They take a row of their own between the storage capacitors and the pairs, where the gate lines pass
+    # anyway, and are placed as the latch gates' switches are.
+    gates = centred([strip("g2pm vaz g2nm", "xms1m xms2m")])
+    secondary = strip("g2ps vaz", "xms1s")
+    secondary.x = outer.x
+    rows.append(Row("gate_switches", gates + mirror_half([secondary]), matched=True))
     rows.append(Row("gain_upper", upper + mirror_half(left[1:]), matched=True))
     rows.append(Row("gain_lower", lower + mirror_half([outer]) + [left[0], twin], matched=True))
 
     # second-stage loads and the offset storage capacitors
     # The capacitors' top plates leave downwards, to the switches and the latch, and their bottom plates
     # upwards, to the pairs' drains.
-    rows.append(load_row("gain_loads", ("xcc1m", "xcc1s"), ("xr2am", "xr2as"), 6, down=True, split=True))
+    rows.append(load_row("gain_loads", ([["xcc1m"]], [["xcc1s"]]), ("xr2am", "xr2as"), 6, down=True, split=True))
 
-    # storage switches
+    # latch gate switches
     # Both switches of a preamp hold their plates on vaz. The main path's pair is one strip on the axis, and
     # the secondary's switches stand at the row's ends, in line with its second-stage halves, so that
     # neither path's plate lines run past the other's.

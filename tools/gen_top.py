@@ -8,7 +8,7 @@ SWITCHES = ["rst"] + JM + JS + ["stm", "sts"]
 
 # controller output vector, bit 0 first
 OUTPUTS = ([f"lvl{i}" for i in range(57)] + ["trk", "rst"] + JM + JS
-           + ["stm", "sts", "nrst", "cen", "pda", "dvalid"] + [f"dout{i}" for i in range(8)])
+           + ["stm", "sts", "tref", "cen", "pda", "dvalid"] + [f"dout{i}" for i in range(8)])
 INPUTS = ["clk", "rst_n", "pd", "q"]
 
 # estimated wire loads (fF)
@@ -17,6 +17,8 @@ TOP_WIRE = 2.0            # array port to the comparator input beside the switch
 VG_WIRE = 30.0
 VBUS_WIRE = 100.0
 VBN_WIRE = 10.0
+VCM_WIRE = 20.0           # bias to the drivers' reset bus
+VRST_WIRE = 30.0          # reset bus to the array's reset trunk
 Q_WIRE = 5.0
 
 
@@ -55,18 +57,19 @@ def core():
         "* analog blocks",
         "xboot vin vbus vg trk vdda_boot vssa sar_bootstrap"]
     # the array's top-side gates carry the join and the join node's reset; stm_b and sts_b select the
-    # comparator's path
-    lines += wrap("xdrv ", lvl + ["trk"] + SWITCHES + ["vg"] + plates + bars + ["jn_b", "tr_b"]
-                  + ["vbus", "vref_drv", "vdda_drv", "vssa", "sar_drivers"])
-    lines += wrap("xarr ", plates + ["top", "tm", "ts", "ref", "refs", "vref_arr", "rst_b"] + [f"{n}_b" for n in JM + JS]
+    # comparator's path; the top resets take vref or vcm through the drivers' reset bus vrst
+    lines += wrap("xdrv ", lvl + ["trk"] + SWITCHES + ["tref", "vg"] + plates + bars + ["jn_b", "tr_b", "vrst"]
+                  + ["vbus", "vref_drv", "vcm", "vdda_drv", "vssa", "sar_drivers"])
+    lines += wrap("xarr ", plates + ["top", "tm", "ts", "ref", "refs", "vrst", "rst_b"] + [f"{n}_b" for n in JM + JS]
                   + ["jn_b", "jn_b", "tr_b", "vdda_arr", "vssa", "sar_array"])
     lines += ["xcomp ref tm refs ts vref_arr clk cen rst stm_b sts_b q vbn pda vdda_comp vssa sar_comp",
-              "xbias pda vbn vdda_bias vssa sar_bias",
+              "xbias pda trk vbn vcm vref_arr vdda_bias vssa sar_bias",
               "",
               "* estimated wire loads; the array's plate, top and gate nets come from its extraction",
               f"cw_ref ref vssa {REF_WIRE}f", f"cw_refs refs vssa {REF_WIRE}f", f"cw_tm tm vssa {TOP_WIRE}f", f"cw_ts ts vssa {TOP_WIRE}f",
               f"cw_vg vg vssa {VG_WIRE}f", f"cw_vbus vbus vssa {VBUS_WIRE}f",
-              f"cw_vbn vbn vssa {VBN_WIRE}f", f"cw_q q vssa {Q_WIRE}f", ".ends gist_sar_core", ""]
+              f"cw_vbn vbn vssa {VBN_WIRE}f", f"cw_vcm vcm vssa {VCM_WIRE}f", f"cw_vrst vrst vssa {VRST_WIRE}f",
+              f"cw_q q vssa {Q_WIRE}f", ".ends gist_sar_core", ""]
 
     lines += [".subckt gist_sar vdda vssa dvdd dvss vref vin clk rst_n pd",
               "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid",

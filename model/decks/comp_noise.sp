@@ -2,12 +2,29 @@
 .include @HEADER@
 .include @ROOT@/spice/sar_bias.spice
 .include @ROOT@/spice/sar_comp.spice
+.include @ROOT@/benches/reset_bus.spice
 
 * supplies
 vsup sup 0 {vdd}
 rsup sup vdda 1
 
-* every comparator input from its own copy of vref, clk and cen held low so the latch stays in reset
+* four conversions of the tops' reset bus, run first to find the level the converter samples
+* tref in cycle 0, the resets until 2.5 cycles and trk in cycles 0 to 2 of each conversion
+vtref trefsrc 0 pwl(0 0 150n 0 150.5n {dvdd} 181.25n {dvdd} 181.75n 0 650n 0 650.5n {dvdd} 681.25n {dvdd}
++ 681.75n 0 1150n 0 1150.5n {dvdd} 1181.25n {dvdd} 1181.75n 0 1650n 0 1650.5n {dvdd} 1681.25n {dvdd} 1681.75n 0)
+rtref trefsrc tref 50
+vtoprst toprstsrc 0 pwl(0 0 150n 0 150.5n {dvdd} 228.125n {dvdd} 228.625n 0 650n 0 650.5n {dvdd} 728.125n {dvdd}
++ 728.625n 0 1150n 0 1150.5n {dvdd} 1228.125n {dvdd} 1228.625n 0 1650n 0 1650.5n {dvdd} 1728.125n {dvdd} 1728.625n 0)
+rtoprst toprstsrc toprst 50
+vtrk trksrc 0 pwl(0 0 150n 0 150.5n {dvdd} 243.75n {dvdd} 244.25n 0 650n 0 650.5n {dvdd} 743.75n {dvdd}
++ 744.25n 0 1150n 0 1150.5n {dvdd} 1243.75n {dvdd} 1244.25n 0 1650n 0 1650.5n {dvdd} 1743.75n {dvdd} 1744.25n 0)
+rtrk trksrc trk 50
+vref_src refsrc 0 {vref}
+rref refsrc vref 10
+xbus tref trk toprst vref vcm vrst cms vdda 0 reset_bus
+
+* every comparator input from its own source, moved to the sampled level before op; clk and cen held low
+* so the latch stays in reset
 vinrm inrmsrc 0 dc {vref} ac 0
 rinrm inrmsrc inrm 10
 vinm inmsrc 0 dc {vref} ac 1
@@ -28,13 +45,23 @@ rrst low rst 50
 vselm selm_b 0 0
 vsels sels_b 0 {dvdd}
 
-xbias pda vbn vdda 0 sar_bias
+xbias pda trk vbn vcm vref vdda 0 sar_bias
 xcomp inrm inm inrs ins vaz clk cen rst selm_b sels_b q vbn pda vdda 0 sar_comp
 cq q 0 10f
 
 * no KLU here: it breaks .noise
 .control
 set num_threads=1
+
+* sampled level after four conversions
+tran 0.1n 1.75u
+meas tran vcm_v find v(cms) at=1.75u
+set vcm_v = $&vcm_v
+alter vinrm dc = $vcm_v
+alter vinm dc = $vcm_v
+alter vinrs dc = $vcm_v
+alter vins dc = $vcm_v
+
 op
 
 * gain at 1 kHz, capacitance of each input at 10 MHz

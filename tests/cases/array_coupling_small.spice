@@ -1,5 +1,5 @@
 * sar_array coupling test: a few units and couplings with known shifts (53 fF units)
-.subckt sar_array b0 b11 b12 b44 top ref refs vref vdda vssa
+.subckt sar_array b0 b11 b12 b44 top ref refs vrst vdda vssa
 X0 tm b0 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X1 tm2 b2 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 X2 tm3 b4 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
@@ -22,7 +22,7 @@ C2 tm b11 21.2e-18
 C3 b12 tm 10.6a
 C4 ts b44 0.0636f
 C5 tm tm7 0.053f
-C6 tm vref 1f
+C6 tm vrst 1f
 C7 tm vssa 5f
 C8 top tm 0.01f
 C9 ref b12 0.0212f

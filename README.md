@@ -11,24 +11,24 @@ Analog-to-Digital Converters", Sections II and III).
 ## Block diagram
 
 ```
- vin ─[sar_bootstrap]─ vbus, vg ─┐                       vref (1.2 V, also the top-plate reset level)
+ vin ─[sar_bootstrap]─ vbus, vg ─┐                       vref (1.2 V), vcm (the tops' reset level, from sar_bias)
                                  ▼                          │
  lvl[56:0] ─▶ [sar_drivers] ─▶ 57 bottom plates ─▶ [sar_array]  main M1..M7 ─── tm ──┬─────────▶ [sar_comp] ─ q ─▶ sar_ctrl
  trk rst jm js ─▶            ─▶ junction, reset,               secondary S1..S6 ─ ts ─┼─────────▶  main and
  stm sts                        join gates                     join (D13) tm─top─ts ┘            secondary
                                                                ref, refs sample caps ─ ref, refs ▶ preamps
                                                                                    [sar_bias] ─ vbn ─▶ ▲ clk cen rst stm_b sts_b
- sar_ctrl (SystemVerilog, in ngspice through d_cosim): clk rst_n pd q ─▶ lvl trk rst jm js stm sts nrst cen pda dout[7:0] dvalid
+ sar_ctrl (SystemVerilog, in ngspice through d_cosim): clk rst_n pd q ─▶ lvl trk rst jm js stm sts tref cen pda dout[7:0] dvalid
 ```
 
 | Block | File | What it is |
 |---|---|---|
 | sar_bootstrap | `spice/sar_bootstrap.spice` | Bootstrapped thin-oxide NMOS switch, bulk on vbus, vbus parked at vssa outside tracking |
 | sar_array | `spice/sar_array.spice` (from `tools/gen_array.py`), layout from `tools/draw_array.py` | 256 cap_mim_m3_1 units in sections M1..M7 and S1..S6, the `ref` and `refs` sample caps, lvt top-side switches, the D13 join, drawn common-centroid with a dummy ring |
-| sar_drivers | `spice/sar_drivers.spice` (from `tools/gen_drivers.py`) | 57 bottom-plate drivers of 5 devices, shared break-before-make, comparator path select and D13 join sequencer |
-| sar_comp | `spice/sar_comp.spice`, layout from `tools/draw_comp.py` | Two NMOS preamps of two stages, one on `tm` against `ref` and one on `ts` against `refs`, each with output offset storage (while `rst` is high) on the gates of its own input pair of one StrongARM latch, path select in the pairs' drains, output latch, RC strobe delay gated by `cen` |
-| sar_bias | `spice/sar_bias.spice` | Beta multiplier with a res_high_po resistor, start-up and power-down |
-| sar_ctrl | `rtl/sar_ctrl.sv` | Redundant search, sampling instant, top-switch sequence, power-down synchroniser |
+| sar_drivers | `spice/sar_drivers.spice` (from `tools/gen_drivers.py`) | 57 bottom-plate drivers of 5 devices, shared break-before-make, comparator path select, D13 join sequencer, and the tops' reset bus (vref in the first tracking cycle, vcm for the rest of tracking, floating on its own decap while converting) |
+| sar_comp | `spice/sar_comp.spice`, layout from `tools/draw_comp.py` | Two NMOS preamps of two stages with lvt input pairs, one on `tm` against `ref` and one on `ts` against `refs`, each storing (while `rst` is high) its first stage's offset on the second stage's gates and its second stage's on the gates of its own input pair of one StrongARM latch, path select in the pairs' drains, output latch, RC strobe delay gated by `cen` |
+| sar_bias | `spice/sar_bias.spice` | Beta multiplier with a res_high_po resistor, start-up and power-down, and `vcm`, one lvt source-gate drop above ground on 30 pF, the level that the tops and both references sample |
+| sar_ctrl | `rtl/sar_ctrl.sv` | Redundant search, sampling instant, top-switch sequence and reset level (`tref`), parking of the sections before they are placed, power-down synchroniser |
 | gist_sar | `spice/gist_sar.spice` (from `tools/gen_top.py`) | Analog top with estimated wire loads outside the array and the controller through d_cosim |
 | model | `model/` (`doc/model.md`) | Charge model of the array and both searches, with parameters from block runs at each corner |
 | flow | `flow/` (`doc/runs/flow.md`) | The controller through the stock OpenROAD flow on sky130_fd_sc_hd |

@@ -174,8 +174,9 @@ then leak tens of nA from it into the sections not yet joined, so the next decis
 (D2 by 1.9 LSB, D5 by 4.1 LSB at 64.25 LSB). The charge comes back when those sections join, so only the early
 decisions suffer. Standard-Vt junction switches (same width, copies alike) at L = 0.35 um left the larger
 sections unsettled at tt, and at L = 0.15 um brought the ff_low spread to 1.3 LSB only; lvt switches at
-L = 0.5 um (a third attempt) brought it to 1.41 LSB with tt and ss unchanged (0.68 and 0.65 LSB). None meets the
-row, so none was taken into the drawn array. The case is open.
+L = 0.5 um (a third attempt) brought it to 1.41 LSB with tt and ss unchanged (0.68 and 0.65 LSB). None met the
+row, so none was taken into the drawn array. The tops now sit near vcm instead (Top side, "Leakage of the tops
+at ff_low").
 
 ## Array layout
 
@@ -233,14 +234,15 @@ the whole conversion: `tm` drives the main preamp and `ts` the secondary preamp,
 against its own reference sample capacitor (`ref` and `refs`, two units each). Main decisions and D13 are
 latched from the main preamp, re-checks from the secondary preamp, and at D13 from both. Only the two
 minimum switches `xstm` and `xsts` still touch both arrays. They close together at D13 through the join node
-`top`, which sits at vref whenever they are open. The drivers make the join (`jn_b`) and the join node's
+`top`, which sits on the reset bus whenever they are open. The drivers make the join (`jn_b`) and the join node's
 reset (`tr_b`) from the controller's `stm` and `sts`, and the comparator takes `stm_b` and `sts_b` as its path
 selects.
 
 Both preamps run all the time, so an input device never changes its operating point under a floating top.
-Each has two resistively loaded stages (gains 5.7 and 3.3 at tt) and stores the output offset of both while
-`rst` is high, on capacitors whose latch-side plates are the gates of its own input pair in the StrongARM
-latch and are held on `vaz` (vref) meanwhile. The pairs share the latch's regeneration devices and clock tail.
+Each has two resistively loaded stages (gains 5.7 and 6 at tt). While `rst` is high each stage's output offset
+is stored: the first stage's on capacitors to the second stage's gates, the second stage's on capacitors whose
+latch-side plates are the gates of its own input pair in the StrongARM latch, all held on `vaz` (vref)
+meanwhile. The pairs share the latch's regeneration devices and clock tail.
 Select devices in each pair's drains pick the path while the latch is in reset, so the latch's own offset
 is common to both paths. At D13 both pairs are selected and the latch sees the sum of the two preamps. The
 sum is the joined level even while the join is still settling, because the two halves carry equal charge
@@ -255,7 +257,7 @@ shown the comparator's own mechanisms (the failures below), not before any simul
 |---|---|---|---|
 | Charge carried by a net that moves between the arrays | D3 to D13 | 0 | no capacitance moves; `top` joins only at D13, from vref |
 | First connection of a top to the comparator | D1 to D12 | 0 | each input device sits on its top from the sampling instant on |
-| The join node meeting the tops at D13 | D13 | 0 at the threshold | `top` arrives at vref, where both tops are at the threshold |
+| The join node meeting the tops at D13 | D13 | 0 at the threshold | `top` arrives from the reset bus, on vcm like both tops at the threshold |
 | Channel charge of the two join switches | D13 | 0.03 | 2 x 0.94 fC into 13.6 pF at tt, 11.6 pF at ff |
 | Reset, park and junction charges of the array with 4 fF of comparator and wire on each top and reference | D1 to D12 | 0.10 to 0.18 spread | the array alone on its extracted netlist (`array_threshold`): 0.136, 0.104, 0.180 and 0.146 LSB at tt, ss, ff and ff_low |
 | Comparator offset difference between the paths, nominal | re-checks against main decisions | 0.1 | symmetric schematic; `comp_offset` without mismatch puts both paths within its 1.2 mV step, and the drawn comparator within 0.6 mV |
@@ -268,26 +270,84 @@ and noise draws it for each mismatch sample from the five seeds of its own trip-
 with the two-stage preamps).
 
 Threshold runs of the whole converter (schematic comparator, extracted array, `signoff sim
-signoff/gist_sar.toml threshold --corner C`) gave 0.144 LSB at tt, with transition_error_lsb 0.165 LSB. At
-ff_low the spread is 1.02 LSB and the transitions 1.49 LSB, from leakage of the tops (below).
+signoff/gist_sar.toml threshold --corner C`) give the spreads in the README (Results).
 
-**Leakage of the tops at ff_low (open).** At ff, 85 C and 1.62 V a top that holds a large residue sits within
-a few tens of mV of the gates of its off lvt switches: `tm` reaches 1.56 V after D1 with the input near 0 V,
-and `ts` 1.60 V at its first preset. Its reset, junction and join switches then conduct in weak inversion,
-about 80 nA per um of width, and over a 62.5 ns hold `tm` and `ts` lose 32 and 34 LSB (doc/runs/top_leak.md),
-against an aim of 0.05 LSB. The charge that goes into sections not yet joined comes back when they join, so
-the nine code-centre inputs still read right, but the thresholds spread by 1.02 LSB and the transitions by
-1.49 LSB at ff_low. Gates driven above vdda are no way out, because at ff vdda is already the oxide limit.
-Three attempts on the new top side, each run (doc/runs/top_leak.md): standard-Vt switches on the tops stop the
-leakage (0.007 and 0.014 LSB) but a 0.5 um standard-Vt junction switch leaves D2 unsettled, by 79.5 LSB on the
-array alone at tt; standard Vt at L = 0.15 um and lvt at L = 1 um leave 10.7 and 13.2 LSB on `tm`. The
-switches on the tops must pass the threshold level at ss, -40 C (1.6 kohm um for lvt at 1.2 V, 61 kohm um for
-standard Vt) and block within 60 mV of their gates at ff, 85 C, and no Vt does both at a top common mode of
-1.2 V, only 0.42 V under the lowest vdda. The way on is a lower top common mode. With the tops and both
-references reset to about 0.9 V the highest top stays 0.3 V under the gates, which cuts lvt leakage about
-2000 times, and the threshold level still turns an lvt switch on. That needs a second reference level, quiet
-at the sampling instant, and a preamp whose input pair works at 0.9 V, so it was not done here. The case stays
-open in signoff/pending.
+**Leakage of the tops at ff_low.** At ff, 85 C and 1.62 V a top that held a large residue sat within a few tens
+of mV of the gates of its off lvt switches: with the tops reset to vref, `tm` reached 1.56 V after D1 with the
+input near 0 V, and `ts` 1.60 V at its first preset. Its reset, junction and join switches then conducted in
+weak inversion, and over a 62.5 ns hold `tm` and `ts` lost 32 and 34 LSB. Transitions 16 and 32 moved down by
+2.5 and 3.8 LSB, past the codes below them: the code centres 13.5 to 15.5 LSB converted to 16 and 28.5 to
+31.5 LSB to 32, so codes 14, 15 and 29 to 31 were missing (low_codes bench), while the nine code-error inputs
+read right and the model, which leaves the leakage out, found no missing code. Three changes of the switches
+were tried first (doc/runs/top_leak.md): standard-Vt switches stopped the leakage but left D2's junction
+unsettled by 79.5 LSB on the array alone at tt, and standard Vt at L = 0.15 um and lvt at L = 1 um left 10.7
+and 13.2 LSB. No threshold both passes the reset level at ss, -40 C and blocks 60 mV under its gate at ff,
+85 C, and gates above vdda are ruled out at ff.
+
+The tops and both references now sample `vcm` instead, a level that `sar_bias` makes one lvt source-gate drop
+above ground: a diode-connected pfet_01v8_lvt (W/L 24/1) with its well on vdda like the top switches, fed 4 uA
+by two copies of the bias mirror and by the tops' own charge, on 30 pF of lvt gate. It follows the switches'
+threshold, low where they leak and high where they must pass it (about 0.84 V at ff and 85 C, 0.94 V at tt,
+1.03 V at ss and -40 C), so a top's highest level stays 0.35 V under the gates at ff_low and each top loses
+at most 0.033 LSB over its longest hold (doc/runs/top_leak.md). The diode only draws while `trk` is low, so
+during tracking the level is held on the decap and the tops sample it flat. A reset bus in the drivers gives
+the resets vref in the first tracking cycle, where the input's jump and the last conversion's charge settle
+on the reference's own low impedance, and vcm for the rest of tracking; from the end of tracking the bus
+floats on its own decap. The controller's `tref` chooses, in place of the unused `nrst`. Each conversion brings vcm about 5 pC from vref,
+and the diode returns it during the conversion. In power-down a switch holds vcm on vref, so a wake starts
+from a known level. The changes that this level took, each met as a failure below: parked sections, wider
+junction switches, lvt input pairs and the first stage's own offset storage in the comparator.
+
+**A fixed lower level served no corner set.** A fixed vcm of 0.8 V stopped the leakage but passed nothing at ss
+and -40 C, where an lvt switch passing 0.8 V is 63 kohm um against 9 kohm um at 1.2 V, and it left the
+preamp's input pair no tail. At ff and 1.98 V a section not yet joined, parked low as before, took its top to
+-0.27 V at full-scale input, 2.25 V across the oxide of its off switches. vcm now follows the lvt threshold
+(above), and every section but M1 parks its quarter group high, one unit of M2, from the end of tracking
+until it is placed (sar_ctrl). An unplaced top then stays within 0.8 V under and 0.3 V over vcm, and the
+largest voltage across a top switch's oxide is 1.93 V at ff (`top_range`, doc/runs/top_leak.md).
+
+**vcm moved while the tops sampled it.** A first generator drew through its diode at all times, so vcm fell by
+0.57 mV/ns at the sampling instant at ff, while the resets settle the tops with time constants up to 50%
+apart (tm carries its junction switches' drains). The diode now draws only while the converter converts,
+and during tracking only the bias copies move vcm, by 0.1 mV/ns.
+
+**S6 had not joined ts by the D13 strobe.** With 0.25 um of junction switch a unit, as before, a switch
+passing vcm settles about 1.7 times slower than at vref. At tt `ts` still moved by 0.3 LSB at the D13
+strobe after S6 joined, and 151.5, 183.5 and 215.5 LSB converted one code low at tt and ss. Junction switches
+and their copies are now 0.4 um a unit, which brought the thresholds to 0.19 LSB at tt.
+
+**The reset bus and the tops' wiring.** The bus's drawn trunk passes 0.69 fF from `tm` and 0.63 fF from `ts`.
+Left on vcm through the conversion, it carried vcm's droop (the diode taking back the tops' charge) into both
+tops, and top_leak read a drift of 0.145 LSB over a hold. Cut from vcm at the end of tracking with nothing on it
+but wiring, the bus took a 0.12 V step from its switch's gate, and the array's own D1 came out 0.85 LSB off at
+ss. Drawn as a shielded trunk instead, it moved `rst_b` to 0.45 fF of `tm` and put D1 1.28 LSB off at tt. The
+bus now floats from the end of tracking on 3.4 pF of its own lvt decap, which keeps the switch's 30 fC step
+under 10 mV and holds the bus still while vcm droops; the array keeps its earlier drawing.
+
+**D2 of the array's threshold path read in a stall.** The array's own threshold bench read every decision of
+its path to code 127 from two inputs, 126.9 and 110.9 LSB, so D2's node (64 LSB) sat 47 to 63 LSB above them
+and the chain 0.2 V under vcm. At ss and -40 C a junction switch barely conducts there, and D2 read 1.0 LSB
+off although it settles once later decisions bring the chain back near vcm. The bench and the model's
+threshold deck now read D2 from two more conversions 2 LSB either side of its node.
+
+**The comparator at vcm.** With the tops' level at 0.84 V at ff and 85 C, the standard-Vt input pair left its
+tail 0.07 V, below saturation: the first stage's gain fell to 4.6, its noise rose to 552 uV, and the drawn
+comparator's input capacitance reached 2.94 fF against the 2.8 fF row. lvt pairs keep the tails at 0.17 V,
+but their offset (10 mV sigma against 7 mV for the same area) reached the second stage through the first
+stage's gain and, stored through both gains, held one second stage against its rail in mismatch sample 2 of
+the convert bench (1.56 LSB of code error at tt). The first stage's offset is now stored on 40 fF capacitors
+to the second stage's gates, so the second stage sees the signal alone, and its gain went from 3.3 to 6 to
+keep the latch pair's offset, divided by the two stages' gains, as small as before. With 20 fF and the old
+second stage, the paths' trip points differed by 0.92 mV sigma over the model's five seeds and its lowest
+SNDR at ff was 44.2 dB; now 0.62 mV and 47.0 dB.
+
+**vcm held on vref through a 1 um switch.** In power-down the hold switch recharged the 30 pF decap from its
+running level with a 300 ns time constant, and the pd bench at ff read 10 uA from vref in its window. The
+switch is 8 um wide.
+
+**Gate capacitance near threshold.** The first decap was standard-Vt nfets 20 um long: at vcm they sat near
+their threshold, and the long channel could not follow a conversion's charge within nanoseconds, so 13 pF of
+gate gave about 1.7 pF. It is now lvt nfets 4 um long, strongly inverted at every corner's vcm.
 
 **Latch-side selection carried charge between the paths.** The first cut kept one latch input pair and
 switched the two preamps' storage plates onto its gates, with an equalising pulse on the gates between paths.
@@ -405,6 +465,16 @@ grid point and the spread read 0.00 mV, so the deck now ramps 20 mV at 0.625 mV 
 secondary's sweep starts a whole number of cycles after the main's, and seeds that all land on one point fail
 the run.
 
+**Re-checks took the error of D3.** With the tops on vcm the model's transitions came 0.264 LSB from the
+transistors' at tt, against the 0.25 LSB row, at transition 248, which the D11 re-check decides: the model gave
+D5 to D11 the systematic error of D3 (+0.22 LSB), which no run had checked. The re-checks D5 to D11 are now
+measured on a path on which every main decision toggles (`model/decks/array_rechecks.sp`), at +0.08, +0.03,
++0.11 and +0.11 LSB at tt. Every transition but 248 then lies within 0.10 LSB of the transistors', and 248 stays
+0.255 LSB apart: read at D11 from the conversion at 244.5 LSB, 3.5 LSB from its node, the transistors put it
+0.26 LSB lower than the model. The same re-checks moved 64 LSB up, with
+S5 28 of 32 units high as at 248, gave residues within 30 uV of those near 170 LSB on the array and comparator
+alone, so what moves transition 248 in the whole converter lies outside them. The row stays open.
+
 **Model module shadowed.** The model's netlist reader was first called `netlist`, the name of a module in
 `tools/`, and the whole pytest run imported the wrong one. It is now `model/array_netlist.py`.
 
@@ -434,7 +504,15 @@ The flow gives rst_n a 5 ns input budget and checks removal (doc/runs/flow.md), 
 timed to the clock. A two-stage reset synchroniser would delay the first conversion by two cycles and move every
 whole-converter bench's timing, and was not added. The finding stays open.
 
-**nrst drives nothing.** With a comparator input on each top there is no shared comparator node to reset between
-the arrays, and the drivers make the join node's reset from `stm` and `sts`. The controller still produces
-`nrst` (high in the cycle after a move between the arrays), and in the analog top its bridge drives a net that
-nothing reads. It is left in place until the controller's next change, which also adds the reset synchroniser.
+**Setup slack lost after the parking and tref.** With the parking step and `tref` added, the flow ended at
+-0.118 ns on an lvl output at ss. A 0.3 ns setup margin in the repair, fanout limits of 6, 10 and 12 and 30%
+or 45% utilisation gave -0.24 to -0.003 ns. The critical path carried two slow cells: `q_reg`, a flop with
+reset (0.85 ns from clock to Q), and `buffer_ports`' output buffer, clkdlybuf4s15_1, a delay cell of 0.5 ns at
+ss on every output. `q_reg` now has no reset, because in reset both candidate states are the idle state and
+`current` does not depend on it, and the flow may not use the clkdlybuf4s cells. The slack is +0.069 ns
+(doc/runs/flow.md); either change alone gave -0.001 and +0.003 ns.
+
+**nrst drove nothing.** With a comparator input on each top there is no shared comparator node to reset between
+the arrays, and the drivers make the join node's reset from `stm` and `sts`, so the controller's `nrst` drove
+a net that nothing read. Its output bit now carries `tref`, which puts the top resets on vref or vcm (Top
+side).

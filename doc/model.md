@@ -19,10 +19,11 @@ after an event the voltages follow from
 
 where K is the capacitance matrix of the top nets (each net's total on the diagonal, the couplings between top
 nets off it), G their capacitance to the 57 plates, P the plate voltages, S the membership of each net in a
-group of joined nets, and E the nets held at vref by a reset. A conversion is the sequence of events that
-`sar_ctrl` makes: the resets open with the plates on vin, the plates park low, and then every cycle closes the
-junction switches of the sections that join and moves the plates. The join node `top` is held at vref by `xnrst`
-in every cycle but D13. There its reset opens and `xstm` and `xsts` close together, so `tm`, `top` and `ts`
+group of joined nets, and E the nets held at the reset level by a reset. A conversion is the sequence of events
+that `sar_ctrl` makes: the resets open with the plates on vin, the plates park (every section low but one group
+of each section other than M1, which parks high: one unit of M2 and the second quarter group of every other
+section), and then every cycle closes the junction switches of the sections that join and moves the plates. The
+join node `top` is held on the reset bus by `xnrst` (gate `nrst_b`, driven from the drivers' `tr_b`) in every cycle but D13. There its reset opens and `xstm` and `xsts` close together, so `tm`, `top` and `ts`
 become one group with the charge that each of them brought. No charge passes between the arrays before D13,
 and each section top's capacitance to ground and to every other net is in the model.
 
@@ -54,10 +55,10 @@ path's trip point moves its own decisions only.
 | K and G | AC run of the array's flat netlist, every top net and plate on its own source, every switch off, each top net driven in turn at 1 MHz | `tm` 164.0 fF, `ts` 290.0 fF, `top` 6.9 fF |
 | units per group, switch pairs | read from the same netlist (every cap_mim_m3_1 and every switch on a junction, join or reset gate) | |
 | unit capacitance and mismatch | sixteen 5 um by 5 um units with `.param MC_MM_SWITCH=1`, seeds 11 to 13 | 53.05 fF, 0.089% |
-| comparator trip points | both tops ramped together over 20 mV about vref at 0.625 mV a strobe through the offset storage, down and up on the main path, then down and up on the secondary after the latch has moved to it in reset; five seeds (21 to 25). Each way up strobes between the steps of its way down, so a trip point lands on a 0.31 mV grid, within 0.16 mV, and the secondary's sweep starts a whole number of cycles after the main's, so both paths share that grid. A path whose seeds all land on one grid point fails the run | sigma 0.14 mV main, 0.44 mV secondary; their difference -0.69 mV mean, 0.46 mV sigma |
+| comparator trip points | both tops ramped together over 20 mV about vcm at 0.625 mV a strobe through the offset storage, down and up on the main path, then down and up on the secondary after the latch has moved to it in reset; five seeds (21 to 25). Each way up strobes between the steps of its way down, so a trip point lands on a 0.31 mV grid, within 0.16 mV, and the secondary's sweep starts a whole number of cycles after the main's, so both paths share that grid. A path whose seeds all land on one grid point fails the run | sigma 0.14 mV main, 0.44 mV secondary; their difference -0.69 mV mean, 0.46 mV sigma |
 | comparator noise and input capacitance | `.noise` of the main preamp and AC of each of the four inputs, the latch in reset on the main path | 462 uV rms a preamp, 2.07 fF on each input |
 | wire loads on `tm`, `ts`, `ref` and `refs` | read from the analog top `spice/gist_sar.spice`; a missing one fails the run | 2 fF each |
-| systematic error of each decision | the array with its switches and the comparator on the array row's path to code 127 (`model/decks/array_steps.sp`), the join open and the latch moved to the secondary for D3, the residue read on `tm` against `ref` and at D3 on `ts` against `refs`; less the charge model on the same path | -0.06 to +0.30 LSB |
+| systematic error of each decision | the array with its switches and the comparator on the array row's path to code 127 (`model/decks/array_steps.sp`), the join open and the latch moved to the secondary for D3, the residue read on `tm` against `ref` and at D3 on `ts` against `refs`; the re-checks D5 to D11 on a second path, near 170 LSB, on which every main decision toggles (`model/decks/array_rechecks.sp`, typed out by `make_array_rechecks.py` from the search in `model/search.py`), read on `ts` against `refs`; each less the charge model on the same path | @STEPS@ |
 
 The array netlist is the one that the sign-off simulates (`$SIGNOFF_NETLIST` of a command bench with
 `cell = "sar_array"`, the extracted array). The model reads the comparator and the analog top from `spice/`, their
@@ -72,9 +73,12 @@ each, `ref` and `refs` one reference input each. `top` carries only the join swi
 counts only at D13.
 
 The systematic error is what the charge model leaves out: the charge of the switches as they open and close, and
-the comparator's kickback. It is measured on one path, D1 to D12 with one re-check (D3). The other re-checks
-(D5, D7, D9, D11) take the error of D3 and D13 takes that of D12, an assumption that no run checks. At D13 that
-leaves out the join switches' channel charge and the meeting of the two preamps' inputs on the joined tops.
+the comparator's kickback. It is measured on two paths: D1 to D12 with the re-check D3 on the path to code 127,
+and the re-checks D5 to D11 on the path near 170 LSB. Each decision's error is taken as the same at every node,
+which one run checked for the re-checks only: the deck with a third path 64 LSB higher (re-checks D7, D9 and
+D11 at nodes 224, 240 and 232, inputs 236.25 and 228.25 LSB; the path is not kept in the deck), run once at tt
+on 2026-12-26, gave residues within 30 uV of those at nodes 160, 176 and 168. D13 takes the error of D12, an assumption that no run checks; it leaves out the join switches' channel
+charge and the meeting of the two preamps' inputs on the joined tops.
 
 kT/C enters as charge noise of sqrt(kT C) on every group of nets that leaves a reset (each section, `ref` and
 `refs` at the sampling instant, and `top` when its reset opens at D13), with C that group's own capacitance.
@@ -106,14 +110,15 @@ input, plus the systematic error that it adds at that decision, and picks each t
 way. Both sets are taken less their own common offset, and the bench prints the largest distance between them
 (`transition_diff_max`, row `model_transitions`, at most 0.25 LSB at tt).
 
-One run of the same bench at ff_low (`doc/runs/agree_ff_low.txt`) gives the same nine codes from the model and
-the transistors, but transitions up to 1.59 LSB apart (transition 16): the transistors' transitions there spread
-from -2.06 to +0.58 LSB, which is the leakage of the tops below, and the model's do not.
+One run of the same bench at ff_low on 2026-12-26 (`doc/runs/agree_ff_low.txt`) gives the same nine codes from
+the model and the transistors, and transitions within 0.10 LSB of each other but at 248, where they lie
+0.30 LSB apart (0.255 LSB at tt). Transition 248 is read at the D11 re-check from the conversion at 244.5 LSB,
+3.5 LSB from its node, and there the transistors give about 0.26 LSB less than the model at both corners.
 
 What the model leaves out, and so cannot show at a transition: the leakage of the tops through their off
-switches (D1 in the design review, 32 LSB a hold at ff_low, far less at the other corners); any settling of a
-section or the join that is not complete at the strobe; the systematic error of the re-checks after D3 and of
-D13, which it borrows; and the comparator's own trip points, which it draws from the seeds but leaves out of
+switches (at most 0.033 LSB a hold at every corner, `doc/runs/top_leak.md`); any settling of a
+section or the join that is not complete at the strobe; the systematic error of D13, which it borrows from
+D12; any change of a decision's systematic error with its node; and the comparator's own trip points, which it draws from the seeds but leaves out of
 this comparison, as the transistors' residues do.
 
 ## Records outside sign-off

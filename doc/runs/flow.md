@@ -55,45 +55,43 @@ delays at ss is the clock-to-output figure below. The bridges of the analog top 
 place of the plan's 2.5 ns (tools/gen_top.py), and every whole-converter bench runs with it.
 
 The critical paths are the lvl outputs. q_reg picks one of the two candidate states, so it drives the select
-inputs of 92 multiplexers, and most of these go straight to an output buffer. At ss the worst path (to lvl[3])
-is made up as follows:
+inputs of 92 multiplexers, and most of these go straight to an output buffer. q_reg has no reset (in reset both
+candidates are the idle state), which makes it a dfxtp, faster from clock to Q than a flop with reset, and the
+flow may not use the clkdlybuf4s delay cells (flow/config.mk), which buffer_ports otherwise takes as the buffer
+on every port. At ss the worst path (to lvl[34]) is made up as follows:
 
 | Stage | Delay (ns) |
 |---|---|
-| clock tree to q_reg | 1.395 |
-| q_reg clock to Q (dfrtp_2) | 0.974 |
-| two buf_12 of the select tree | 0.655 |
-| mux2_4, select to output | 0.625 |
-| output buffer (buf_6) | 0.246 |
-| total from the clk port | 3.895 |
+| clock tree to q_reg | 1.390 |
+| q_reg clock to Q (dfxtp_4) | 0.801 |
+| buf_12 and buf_6 of the select tree | 0.608 |
+| mux2_2, select to output | 0.749 |
+| output buffer (buf_1) | 0.275 |
+| total from the clk port | 3.822 |
 
-A fanout limit of 8 in the SDC makes the flow buffer the select net before placement. Without it the same flow
-ended at -0.28 ns. The slack is now zero to the picosecond, so any change to the RTL or to the flow's settings
-can tip it either way. A copy of q_reg for each group of outputs would give real margin, but the controller
-keeps a single flip-flop on q on purpose, so that a late decision is read the same way by every register
-(design review C2). The margin that matters is the 2.5 ns budget itself, which the analog side no longer
-assumes: the bridges take the 3.9 ns measured from the clk port.
+A fanout limit of 8 in the SDC makes the flow buffer the select net before placement. Without it the flow once
+ended at -0.28 ns. A copy of q_reg for each group of outputs would give more margin, but the controller keeps a
+single flip-flop on q on purpose, so that a late decision is read the same way by every register (design review
+C2). The bridges of the analog top take the 3.9 ns measured from the clk port before this change, 0.08 ns more
+than now.
 
 ## Results
 
-The figures of the last run, made with `make -s flow` from the project root:
+The figures of the last run, flow/run_flow.sh (what `make -s flow` runs) in a copy of rtl/ and flow/ on
+2026-12-26 on two cores, on the sources that put the tops on vcm:
 
 | Figure | Value |
 |---|---|
-| setup slack, worst of ss and ff (ns) | 0.000 |
-| hold slack, worst of ss and ff (ns) | 0.235 |
+| setup slack, worst of ss and ff (ns) | +0.069 |
+| hold slack, worst of ss and ff (ns) | 0.254 |
 | violations after detailed routing | 0 |
-| largest clock-to-output at ss, from the clk port (ns) | 3.895 |
-| standard cells, tap cells aside | 1716 |
-| cell area (um^2) | 15,750 |
-| die area (um^2) | 37,969 (194.9 um square) |
-| CPU time, user and system (min) | 15.7 |
-| wall time on two cores (min) | 9.2 |
+| largest clock-to-output at ss, from the clk port (ns) | 3.822 |
+| standard cells, tap cells aside | 1708 |
+| cell area (um^2) | 14,499 |
+| die area (um^2) | 38,226 (195.5 um square) |
+| CPU time, user and system (min) | 9.5 |
 
-The setup slack is +0.00005 ns to five places, on lvl[3] at ss, and the worst hold slack is the removal check
-of rst_n at ff. CPU time was measured with /usr/bin/time -v around `make -s flow`. Most of it goes to the
-detailed router, whose pin access takes about 2 min (it also runs once before global routing), and whose last
-pass spent about 5 min on the final four met1 spacing violations. One site of detailed-placement padding brought
-the whole run down to 8.5 CPU minutes, but the setup slack fell to -0.13 ns, so the padding is not used. A run at
-55% utilisation (before the fanout limit was added) routed more slowly and gave no better slack. A run at 20%
-utilisation (with the fanout limit, on 2026-12-25) took 13.4 CPU minutes and ended at -0.104 ns, so 35% stays.
+Other settings run on the same sources before the two changes above, each once (setup slack): a setup margin
+of 0.3 ns in the repair -0.143 ns, fanout limits of 6 and 12 -0.239 and -0.133 ns, 45% utilisation -0.104 ns.
+With q_reg without reset alone: -0.001 ns, and with 45% utilisation -0.058, a fanout limit of 10 -0.061, 30%
+utilisation -0.003 and a setup margin of 0.2 ns +0.022 ns. With the delay cells barred alone: +0.003 ns.
