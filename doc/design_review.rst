@@ -111,7 +111,7 @@ described in the design notes, Top side.
      - serious
      - q is captured in one flip-flop that selects one of two next states computed the cycle before.
      - Controller bench (random q streams against the search model); the ``flow`` bench, which times q at its
-       latest arrival at ss (strobe plus decision, 26.0 ns after the rising edge) through the routed
+       latest arrival at ss (strobe plus decision, 26.1 ns after the rising edge) through the routed
        controller (``flow_setup`` row).
    * - C3
      - A bias that never starts passes start-up (final value is leakage), wake (every code equal) and convert

@@ -20,7 +20,7 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # comparator decision: latch strobe plus decision time at ss, strobe alone at ff
-set_input_delay {*}$outside -max 26.0 [get_ports q]
+set_input_delay {*}$outside -max 26.1 [get_ports q]
 set_input_delay {*}$outside -min 18.4 [get_ports q]
 
 # rst_n and pd have no phase to clk, so 5 ns only bounds their wires to the reset pins and synchroniser, and 0 keeps removal checked

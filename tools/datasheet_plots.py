@@ -102,7 +102,7 @@ def power_plot(log, path):
     axis.barh(NAMES, values)
     axis.invert_yaxis()
     axis.set_xlabel("uW")
-    axis.set_title(f"Power by block at tt, 2 MS/s, full-scale 0.45 MHz sine: {sum(values):.1f} uW "
+    axis.set_title(f"Power by block at tt, 2 MS/s, full-scale 0.45 MHz sine: {sum(values):.1f} uW\n"
                    "(transistors, extracted array)", fontsize=8)
     for index, value in enumerate(values):
         axis.text(value, index, f" {value:.1f}", va="center", fontsize=8)

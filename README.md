@@ -38,11 +38,11 @@ The array and the comparator are drawn. `make gds` writes `build/gds/sar_array.g
 with Magic. `make extract` writes the array's netlist that the whole converter simulates, with the couplings
 under 0.1 fF between two bottom plates moved to ground, and the whole converter's sign-off extracts the
 comparator itself. The array's floor plan, shielding and the capacitance of every top are in
-`doc/array_coupling.md`. The drawn array is 44,009 um² (`sar_array.area_um2`) and the comparator 5,848 um²
+`doc/array_coupling.md`. The drawn array is 47,050 um² (`sar_array.area_um2`) and the comparator 6,361 um²
 (`sar_comp.area_um2`). The comparator is drawn as mirror images about one axis, each matched pair's two sides on
 either side of it, the main path nearer the axis and the secondary outside it, with dummies at the ends of every
 matched strip; `make comp-pairs` prints the largest difference between the couplings of the two sides of any
-matched pair in its extraction (0.012 fF).
+matched pair in its extraction (0.008 fF).
 
 ![sar_array as drawn](doc/sar_array.png) ![sar_comp as drawn](doc/sar_comp.png)
 
@@ -53,8 +53,8 @@ while dvalid is high, one cycle after its conversion ends.
 
 The datasheet (`doc/datasheet.md`) gives every figure of the specification with its limit, its value at each
 corner, its source and its run, with plots of the model's DNL, INL and spectrum, the wake-up, power by block and
-the drawn blocks. The figures below come from the sign-off runs of the clean-clone `.ci/run` of 776aa51 on
-2026-12-25, on an 8-core machine, at the four locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V,
+the drawn blocks. The figures below come from the sign-off runs of the clean-clone `.ci/run` of fde0594 on
+2026-12-26, on an 8-core machine, at the four locked corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V,
 85 C) and ff_low (ff transistors, 1.62 V, 85 C). In every whole-converter bench (convert, threshold, wake,
 power, pd, agree), in the model's block runs and in leg_track, drivers_leak and drivers_seq the array is the
 extracted layout: Magic's extraction of the drawn array with its couplings under 0.1 fF between two bottom plates
@@ -68,34 +68,32 @@ a schematic. Rows not met are listed in `signoff/pending`.
 |---|---|---|---|---|
 | function_tt, code error | within 1 LSB | 0 LSB at tt | convert | transistors, extracted array |
 | code_error | within 1 LSB | 0, 0, 0, 0 LSB | convert | transistors, extracted array |
-| code_error_mismatch | within 1 LSB, 5 samples at tt | 0, 0, 0.78, 0, 0 LSB | convert | transistors, extracted array |
+| code_error_mismatch | within 1 LSB, 5 samples at tt | 0 LSB in every sample | convert | transistors, extracted array |
 | offset and gain error (reported) | none | 0 LSB and 0% at every corner | convert | transistors, extracted array |
-| thresholds (the project's own) | within 0.25 LSB | 0.158, 0.110, 0.205, **1.02** LSB | threshold | transistors, extracted array |
-| transitions (the project's own) | within 0.5 LSB | 0.161, 0.153, 0.209, **1.49** LSB | threshold | transistors, extracted array |
-| low_codes, codes 10 to 16 and 26 to 32 (the project's own) | none missing | none, none, none, **7 missing** | low_codes | transistors, extracted array |
-| wake | at most 2 us (stretch 1 us) | 0.570 us, the first code, at every corner | wake | transistors, extracted array |
-| power | at most 250 uW | 139.7 uW at tt | power | transistors, extracted array |
-| pd_current | at most 2 uA | 0.161 uA at ff | pd | transistors, extracted array |
-| bias_startup | at most 1.5 us | 0.109, 0.103, 0.102, 0.084 us | startup | transistors |
-| missing_codes, 200 samples | at least 95% | 100% at every corner; at ff_low the model leaves out the leakage of the tops | model | model |
+| thresholds (the project's own) | within 0.25 LSB | 0.168, 0.113, 0.215, 0.179 LSB | threshold | transistors, extracted array |
+| transitions (the project's own) | within 0.5 LSB | 0.191, 0.175, 0.211, 0.223 LSB | threshold | transistors, extracted array |
+| low_codes, codes 10 to 16 and 26 to 32 (the project's own) | none missing | none at every corner | low_codes | transistors, extracted array |
+| wake | at most 2 us (stretch 1 us) | 0.569 us, the first code, at every corner | wake | transistors, extracted array |
+| power | at most 250 uW | 169.2 uW at tt | power | transistors, extracted array |
+| pd_current | at most 2 uA | 0.163 uA at ff | pd | transistors, extracted array |
+| bias_startup | at most 1.5 us | 0.115, 0.119, 0.105, 0.102 us | startup | transistors |
+| missing_codes, 200 samples | at least 95% | 100% at every corner | model | model |
 | missing_codes_plain (reported) | none | 100% at every corner | model | model |
-| sndr, lowest of 200 samples | at least 45 dB (stretch 47) | 46.52, 46.37, 46.22, 47.11 dB | model | model |
+| sndr, lowest of 200 samples | at least 45 dB (stretch 47) | 47.83, 48.31, 47.88, 47.95 dB | model | model |
 | model_agreement | within 1 LSB | 0 LSB at tt | agree | model and transistors |
-| model_transitions (the project's own) | within 0.25 LSB | 0.239 LSB at tt | agree | model and transistors |
+| model_transitions (the project's own) | within 0.25 LSB | **0.255 LSB** at tt, at transition 248 | agree | model and transistors |
 | ctrl_bench, ctrl_reset | 0 | 0 failures, 0 unknown outputs | ctrl_bench, ctrl_reset | logic |
-| flow_setup, flow_hold, flow_routing | at least 0 ns, 0 ns; 0 | 0.000 ns, 0.235 ns; 0 (slow and fast, 5% derate) | flow | routed controller |
-| threshold_error of the array alone (the project's own) | within 0.25 LSB | 0.136, 0.104, 0.180, 0.146 LSB | array_threshold | Magic's extraction |
-| comp_input_cap of the comparator alone (the project's own) | at most 2.8 fF | 2.61, 2.61, 2.65, 2.67 fF | comp_noise | Magic's extraction |
-| sar_array, sar_comp drc, lvs, pex | pass | SIGNOFF PASS for both, 44,009 and 5,848 um² | sar_array.toml, sar_comp.toml | drawn |
+| flow_setup, flow_hold, flow_routing | at least 0 ns, 0 ns; 0 | 0.069 ns, 0.254 ns; 0 (slow and fast, 5% derate) | flow | routed controller |
+| threshold_error of the array alone (the project's own) | within 0.25 LSB | 0.136, 0.101, 0.172, 0.138 LSB | array_threshold | Magic's extraction |
+| comp_input_cap of the comparator alone (the project's own) | at most 2.8 fF | 2.43, 2.43, 2.48, 2.50 fF | comp_noise | Magic's extraction |
+| sar_array, sar_comp drc, lvs, pex | pass | SIGNOFF PASS for both, 47,050 and 6,361 um² | sar_array.toml, sar_comp.toml | drawn |
 
-At ff_low codes 14, 15, 29, 30 and 31 are missing. Each top leaks through its off lvt switches there (32 and
-34 LSB over a 62.5 ns hold, `doc/runs/top_leak.md`; design notes, Top side), which moves transitions 16 and 32
-down by several LSB: in the low_codes run the code centres 13.5 to 15.5 LSB convert to 16 and 28.5 to 31.5 LSB
-to 32, and a slow ramp never gives 14, 15, 29, 30 or 31. The thresholds and transitions rows are open there for
-the same reason, and only the nine inputs of the code-error row read right. The model's missing-code figure at
-ff_low leaves this leakage out. At tt, ss and ff no code of the low_codes run is missing. Power at tt by block: comparator 106.4 uW (two preamps of two stages
-each), drivers 6.6 uW from vdda and 13.6 uW from vref, bias 7.3, array reference 3.1 and supply 1.1, bootstrap
-1.4. The model (`doc/model.md`) takes its parameters from its own block runs at each corner, including the trip
+The tops and both references sample vcm, a level one lvt source-gate drop above ground that sar_bias makes
+(0.95 V at tt, 1.03 V at ss, 0.87 V at ff, 0.84 V at ff_low), so the top switches block at ff and 1.62 V: each
+top moves by at most 0.033 LSB over its longest hold at every corner (`doc/runs/top_leak.md`), and no code of
+the low_codes run is missing at any corner. Power at tt by block: comparator 104.6 uW (two preamps of two stages
+each), drivers 8.5 uW from vdda and 38.9 uW from vref (the plates, and the tops' reset in each first tracking cycle
+through the reset bus), bias 14.5 (with vcm's two current copies), array 1.3, bootstrap 1.4. The model (`doc/model.md`) takes its parameters from its own block runs at each corner, including the trip
 point of each comparator path over five seeds, and its noise is an estimate from `.noise`.
 
 The block benches, held to the architecture's budgets by rows of the project's own (same run, comparator
@@ -103,18 +101,19 @@ schematic):
 
 | Figure | tt | ss | ff | ff_low | Budget |
 |---|---|---|---|---|---|
-| comparator decision for 0.25 LSB (ns) | 0.90 | 1.31 | 0.74 | 0.88 | 8 |
+| comparator decision for 0.25 LSB (ns) | 0.97 | 1.37 | 0.80 | 0.92 | 8 |
 | comparator strobe after the rising edge (ns) | 18.2 | 20.5 | 17.3 | 17.8 | about 20 |
-| comparator noise of one preamp, estimate from .noise (uV rms) | 462 | 398 | 518 | 517 | 600 |
-| comparator capacitance on each top (fF) | 2.07 | 2.09 | 2.09 | 2.10 | 2.8 |
-| comparator trip point, larger path, five samples at tt (mV) | -0.40, -1.60, -1.00, 0.80, -0.40 | | | | within 30 |
-| largest thin-oxide stress (V) | 2.10 | 1.97 | 2.23 | 1.95 | 1.98, not met |
-| bottom-plate error at the sampling instant (LSB) | 0.0094 | 0.0098 | 0.0102 | 0.0100 | 0.25 |
-| driver leakage in power-down (uA) | 0.0003 | 0.0003 | 0.0030 | 0.0030 | 0.5 |
-| path select and D13 join, smallest gap (ps) / time (ns) | 1033 / 1.53 | 1480 / 2.24 | 770 / 1.14 | 1169 / 1.65 | 150 / 3 |
+| comparator noise of one preamp, estimate from .noise (uV rms) | 307 | 238 | 372 | 383 | 600 |
+| comparator capacitance on each top (fF) | 1.92 | 1.92 | 1.97 | 2.00 | 2.8 |
+| comparator trip point, larger path, five samples at tt (mV) | 0.80, -0.40, 0.20, 0.20, -0.40 | | | | within 30 |
+| largest thin-oxide stress (V) | 2.09 | 1.96 | 2.22 | 1.93 | 1.98, not met at tt and ff |
+| bottom-plate error at the sampling instant (LSB) | 0.046 | 0.038 | 0.060 | 0.062 | 0.25 |
+| driver leakage in power-down (uA) | 0.0002 | 0.0002 | 0.0026 | 0.0027 | 0.5 |
+| path select and D13 join, smallest gap (ps) / time (ns) | 1033 / 1.53 | 1480 / 2.25 | 770 / 1.14 | 1169 / 1.66 | 150 / 3 |
 
-On the drawn comparator (`signoff sim` with its layout key) the strobe is 19.7, 23.1, 18.4 and 19.1 ns and the
-decision 1.9, 3.0, 1.3 and 1.9 ns, which sets the routed controller's latest q at 26.0 ns.
+On the drawn comparator (`signoff sim` with its layout key, run of 2026-12-26) the strobe is 19.7, 23.1, 18.4
+and 19.1 ns and the decision 2.0, 2.9, 1.5 and 2.0 ns at tt, ss, ff and ff_low, which sets the routed
+controller's latest q at 26.1 ns.
 
 The corner crossings were run once outside the sign-off and are in `doc/runs/crossings.md`. With one
 comparator input for each array the whole converter at ss and 85 C gives every code right, with thresholds

@@ -3,7 +3,7 @@
 The array `sar_array` is drawn by `tools/draw_array.py` as one flat cell in `build/gds/sar_array.gds`. The script
 takes every device from `spice/sar_array.spice` and the section plan from `tools/gen_array.py`, so a new switch
 in the netlist is placed and wired without a change to the drawing. A new device kind needs one entry in the
-script's list of kinds. The cell is 204 um by 215 um, 44,009 um² (`sar_array.area_um2` of the lvs check).
+script's list of kinds. The cell is 218 um by 215 um, 47,050 um² (`sar_array.area_um2` of the lvs check).
 
 ![sar_array as drawn](sar_array.png)
 
@@ -33,7 +33,7 @@ each group is spread in bit-reversed order.
 |---|---|---|
 | met1 | one bottom-plate track per group under each column, up to the plate bus | device wiring, `tm` and `ts` straps, vdda tap rail |
 | met2 | grounded sheet over the tracks; plate bus above the array (ports b0 to b56) | top trunks between grounded strips |
-| met3 | bottom plates; ring frame and channel shields, grounded | grounded sheet between trunks and verticals; gate bus (ports rst_b to nrst_b, vref) |
+| met3 | bottom plates; ring frame and channel shields, grounded | grounded sheet between trunks and verticals; gate bus (ports rst_b to nrst_b, vrst) |
 | met4 | top pads, stubs and lines in slots of a grounded plane | top verticals in slots of the same plane |
 
 Each unit's bottom plate reaches its track through a met3 tab and a via2 and via1 stack below the unit. Its top
@@ -102,35 +102,36 @@ sampling instant (another top or a gate), under the same worst-case rule.
 
 | Top | S (units) | Ground (fF) | Plate | C (aF) | Shift (LSB) | Other net | C (aF) | Shift (LSB) |
 |---|---|---|---|---|---|---|---|---|
-| tm | 2 | 27.7 | none | 0 | 0 | jm7_b | 233.3 | 0.564 |
-| tm2 | 4 | 42.7 | none | 0 | 0 | tm3 | 141.3 | 0.171 |
-| tm3 | 8 | 63.1 | none | 0 | 0 | tm2 | 141.3 | 0.085 |
-| tm4 | 16 | 98.1 | none | 0 | 0 | tm3 | 113.4 | 0.034 |
-| tm5 | 32 | 134.2 | none | 0 | 0 | rst_b | 67.9 | 0.010 |
-| tm6 | 64 | 183.5 | none | 0 | 0 | rst_b | 402.0 | 0.030 |
-| tm7 | 128 | 329.6 | none | 0 | 0 | rst_b | 505.7 | 0.019 |
-| ts | 4 | 45.9 | none | 0 | 0 | js6_b | 220.5 | 0.266 |
-| ts2 | 8 | 72.1 | none | 0 | 0 | ts3 | 113.1 | 0.068 |
-| ts3 | 16 | 106.5 | none | 0 | 0 | ts2 | 113.1 | 0.034 |
-| ts4 | 32 | 164.0 | none | 0 | 0 | rst_b | 92.0 | 0.014 |
-| ts5 | 64 | 184.2 | none | 0 | 0 | rst_b | 402.1 | 0.030 |
-| ts6 | 128 | 254.2 | none | 0 | 0 | rst_d | 355.4 | 0.013 |
-| top | 256 | 5.0 | none | 0 | 0 | ts | 91.2 | 0.002 |
-| ref | 2 | 71.8 | none | 0 | 0 | refs | 90.3 | 0.218 |
-| refs | 2 | 73.6 | none | 0 | 0 | ref | 90.3 | 0.218 |
+| tm | 2 | 33.6 | none | 0 | 0 | jm7_b | 404.6 | 0.977 |
+| tm2 | 4 | 40.2 | none | 0 | 0 | jm2_b | 54.6 | 0.066 |
+| tm3 | 8 | 62.8 | none | 0 | 0 | tm4 | 60.0 | 0.036 |
+| tm4 | 16 | 94.0 | none | 0 | 0 | tm5 | 80.1 | 0.024 |
+| tm5 | 32 | 133.3 | none | 0 | 0 | rst_b | 259.7 | 0.039 |
+| tm6 | 64 | 183.7 | none | 0 | 0 | rst_b | 411.4 | 0.031 |
+| tm7 | 128 | 333.5 | none | 0 | 0 | rst_b | 510.3 | 0.019 |
+| ts | 4 | 48.4 | none | 0 | 0 | js6_b | 299.7 | 0.362 |
+| ts2 | 8 | 74.5 | none | 0 | 0 | ts3 | 99.3 | 0.060 |
+| ts3 | 16 | 104.9 | none | 0 | 0 | ts2 | 99.3 | 0.030 |
+| ts4 | 32 | 173.7 | none | 0 | 0 | rst_b | 373.3 | 0.056 |
+| ts5 | 64 | 187.3 | none | 0 | 0 | rst_b | 411.4 | 0.031 |
+| ts6 | 128 | 246.4 | none | 0 | 0 | rst_d | 447.6 | 0.017 |
+| top | 256 | 5.7 | none | 0 | 0 | ts | 92.9 | 0.002 |
+| ref | 2 | 75.1 | none | 0 | 0 | refs | 90.3 | 0.218 |
+| refs | 2 | 76.9 | none | 0 | 0 | ref | 90.3 | 0.218 |
 
 No top has any capacitance to a bottom plate of another section in the extracted netlist, so the design
 review's case C1 is met with no shift at all. The script also lists each top's capacitance to every net.
 
-The couplings from a junction node to its sections' tops are small. `tm` has 0.21 fF to `tm2` to `tm7` in
-all (0.070 fF to `tm4`, 0.051 fF to `tm7`), and `ts` has 0.12 fF to `ts2` to `ts6`. These only matter before a
-section joins, while the section's top is static. The join node `top` meets `tm` and `ts` through 28 and 91 aF,
+The couplings from a junction node to its sections' tops are small. `tm` has 0.30 fF to `tm2` to `tm7` in
+all (0.18 fF to `tm7`), and `ts` has 0.21 fF to `ts2` to `ts6`. These only matter before a section joins,
+while the section's top is static. The join node `top` meets `tm` and `ts` through 36 and 93 aF,
 which at D13 is nothing against 256 units. The largest entries are gates of the junction switches, which are
 static until their own join, and `ref` to `refs` (90 aF), which are static after the sampling instant.
 
-The ground capacitance of `tm` is 28 fF and that of `ts` 46 fF. Most of it is the connector riser, which
-crosses every trunk tier, the line trunk and the strap. Each of `ref` and `refs` carries about 72 fF of its own
-wiring beside its two units.
+The ground capacitance of `tm` is 34 fF and that of `ts` 48 fF. Most of it is the connector riser, which
+crosses every trunk tier, the line trunk and the strap. Each of `ref` and `refs` carries about 75 fF of its own
+wiring beside its two units. The largest entries of `tm` and `ts`, 0.40 fF to `jm7_b` and 0.30 fF to `js6_b`,
+are the gates of the largest junction switches, 0.4 um of switch a unit, which move only when they join.
 
 ## Threshold error on the extracted array
 
@@ -138,27 +139,27 @@ The row `threshold_error` of `signoff run signoff/sar_array.toml` runs `benches/
 extracted array at each corner. The deck drives the plates and gates in the controller's order for the path to
 code 127 (vin = 0.595 V, toggling at D2, the re-check on S1, then the main alone to D12). Main decisions are
 read on `tm` against `ref` and the re-check on `ts` against `refs`, each top and reference loaded with 4 fF for
-its comparator input and wire; the join stays open and `top` on vref. A second conversion at 0.52 V gives
+its comparator input and wire; the join stays open and `top` on the reset bus. A second conversion at 0.52 V gives
 each step's attenuation. The limit is 0.25 LSB.
 
 | Corner | Extracted array (LSB) | D1 error (LSB) | D1 attenuation | Largest error (LSB) |
 |---|---|---|---|---|
-| tt | 0.136 | +0.15 | 0.67 | +0.22 at D3 |
-| ss | 0.104 | +0.07 | 0.70 | +0.12 at D3 |
-| ff | 0.180 | +0.26 | 0.65 | +0.35 at D3 |
-| ff_low | 0.146 | +0.21 | 0.64 | +0.34 at D3 |
+| tt | 0.136 | +0.15 | 0.63 | +0.17 at D3 |
+| ss | 0.101 | +0.08 | 0.66 | -0.11 at D6 |
+| ff | 0.172 | +0.24 | 0.60 | +0.26 at D3 |
+| ff_low | 0.138 | +0.19 | 0.60 | +0.24 at D3 |
 
-At tt the errors are +0.15, +0.10, +0.22, -0.04, -0.03, +0.01, +0.11 and +0.14 LSB at D1, D2, D3 (the
-re-check), D4, D6, D8, D10 and D12. The first decision on each top sits highest, D1 on `tm` and D3 on `ts`,
-and the spread of the whole path is under the row at every corner. With one comparator node moving between
-the arrays, before the top side was changed, the same path gave 0.169, 0.205 and 0.187 LSB at tt, ss and ff.
+The first column is the largest departure from the path's common offset, which is the row's figure; the
+others are the errors themselves. At tt the errors are +0.15, +0.04, +0.17, -0.09, -0.09, +0.01, +0.04 and
++0.04 LSB at D1, D2, D3 (the re-check), D4, D6, D8, D10 and D12, from the clean-clone CI run of fde0594. The
+first decision on each top sits highest, D1 on `tm` and D3 on `ts`, and the spread of the whole path is under
+the row at every corner. With one comparator node moving between the arrays, before the top side was changed,
+the same path gave 0.169, 0.205 and 0.187 LSB at tt, ss and ff.
 
 ## What was run
 
-`signoff run signoff/sar_array.toml` took about 20 s on this machine. It passes drc (KLayout and Magic), lvs,
-pex and the `threshold_error` row at tt, ss, ff and ff_low. Magic reports 34 "device missing 1 terminal" warnings, one
-per finger of the compensation copies, whose source is their own drain. Magic joins the two terminals as the
-schematic does.
+`signoff run signoff/sar_array.toml` took 75 s for its spec row and under 10 s for the rest in the CI run of fde0594. It passes drc (KLayout and Magic), lvs,
+pex and the `threshold_error` row at tt, ss, ff and ff_low. Magic's extraction log of that run has no "device missing terminal" warning.
 
 The planted fault `array_swapped_straps` (`tests/faults/array_swapped_straps.patch`) places the plate bus
 tracks in name order while the tabs use number order. Built by `make gds` in the sign-off's copy of the

@@ -6,14 +6,15 @@ power-down between packets. The capacitor DAC is a dual junction-splitting array
 decision joins one more section to its half's top, and a secondary half re-checks the early decisions with
 twice the capacitance that made them (Lee and Park, "Capacitor Array Structure and Switching Control Scheme to
 Reduce Capacitor Mismatch Effects for SAR Analog-to-Digital Converters", Sections II and III). Each half's top
-drives its own two-stage preamplifier with output offset storage, both feed one StrongARM latch, and the two
-tops join only for the last decision. The conversion controller is synthesised logic.
+drives its own two-stage preamplifier with offset storage after each stage, both feed one StrongARM latch, and
+the two tops join only for the last decision. The tops sample vcm, a level that follows the threshold of the
+top switches, so that they hold their charge at every legal supply and temperature. The conversion controller is synthesised logic.
 
 Every figure below names its source: the model of errors and noise (`doc/model.md`), the transistors with the
 analog blocks as schematics, or the extracted layout. In every whole-converter figure the array is Magic's
 extraction of the drawn array, and the bootstrap, drivers, comparator and bias are schematics with estimated
 wire loads; the comparator is drawn and extracted in its own sign-off but not yet in these runs. Unless a row
-says otherwise the figures come from the sign-off runs of the clean-clone `.ci/run` of 776aa51 on 2026-12-25.
+says otherwise the figures come from the sign-off runs of the clean-clone `.ci/run` of fde0594 on 2026-12-26.
 
 ## Pins
 
@@ -21,7 +22,7 @@ says otherwise the figures come from the sign-off runs of the clean-clone `.ci/r
 |---|---|---|
 | vdda, vssa | supply | analog supply 1.62 to 1.98 V and ground |
 | dvdd, dvss | supply | logic supply 1.8 V (the controller's output cells) and logic ground |
-| vref | input | 1.2 V reference, also the top-plate reset level; sets the 0 to 1.2 V input range |
+| vref | input | 1.2 V reference; sets the 0 to 1.2 V input range. The tops' reset level, vcm, is made inside (0.84 to 1.03 V over the corners) |
 | vin | input | analog input, sampled on the bottom plates during cycles 0 to 2 |
 | clk | input | 32 MHz clock, 50% duty |
 | rst_n | input | asynchronous reset, active low |
@@ -45,45 +46,44 @@ says otherwise the figures come from the sign-off runs of the clean-clone `.ci/r
 | Row | Limit | tt | ss | ff | ff_low | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Code error against the best-fit line, nine code-centre inputs, no trim | within 1 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted array | convert |
-| Code error, five mismatch samples at tt | within 1 LSB | 0, 0, 0.78, 0, 0 LSB | | | | transistors, extracted array | convert |
+| Code error, five mismatch samples at tt | within 1 LSB | 0 LSB in every sample | | | | transistors, extracted array | convert |
 | Offset error before trim (reported) | | 0 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted array | convert |
 | Gain error before trim (reported) | | 0% | 0% | 0% | 0% | transistors, extracted array | convert |
-| Power-down release to the first code within 1 LSB | at most 2 us (stretch 1 us) | 0.570 us | 0.570 us | 0.570 us | 0.570 us | transistors, extracted array | wake |
-| Analog supply plus reference power at 2 MS/s | at most 250 uW | 139.7 uW | | | | transistors, extracted array | power |
-| Supply plus reference current in power-down | at most 2 uA | | | 0.161 uA (85 C) | | transistors, extracted array | pd |
-| Samples with no missing code, redundant search, of 200 | at least 95% | 100% | 100% | 100% | 100%, leaving out the leakage of the tops | model | model |
+| Power-down release to the first code within 1 LSB | at most 2 us (stretch 1 us) | 0.569 us | 0.569 us | 0.569 us | 0.569 us | transistors, extracted array | wake |
+| Analog supply plus reference power at 2 MS/s | at most 250 uW | 169.2 uW | | | | transistors, extracted array | power |
+| Supply plus reference current in power-down | at most 2 uA | | | 0.163 uA (85 C) | | transistors, extracted array | pd |
+| Samples with no missing code, redundant search, of 200 | at least 95% | 100% | 100% | 100% | 100% | model | model |
 | Samples with no missing code, plain junction-splitting search (reported) | | 100% | 100% | 100% | 100% | model | model |
-| SNDR, 0.45 MHz at 2 MS/s, lowest of 200 samples | at least 45 dB (stretch 47 dB) | 46.52 dB | 46.37 dB | 46.22 dB | 47.11 dB | model | model |
+| SNDR, 0.45 MHz at 2 MS/s, lowest of 200 samples | at least 45 dB (stretch 47 dB) | 47.83 dB | 48.31 dB | 47.88 dB | 47.95 dB | model | model |
 | Model against the transistors, nine code-centre inputs | within 1 code | 0 codes | | | | model and transistors, extracted array | agree |
-| Bias start-up from discharged nodes | at most 1.5 us | 0.109 us | 0.103 us | 0.102 us | 0.084 us | transistors | startup |
+| Bias start-up from discharged nodes | at most 1.5 us | 0.115 us | 0.119 us | 0.105 us | 0.102 us | transistors | startup |
 
 The project's own rows on the transfer function, on the same runs:
 
 | Row | Limit | tt | ss | ff | ff_low | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Every decision's threshold against its node, common offset removed | within 0.25 LSB | 0.158 LSB | 0.110 LSB | 0.205 LSB | **1.02 LSB** | transistors, extracted array | threshold |
-| Transitions at the multiples of 16 LSB and at 8, 127, 128, 129 and 248 LSB, common offset removed | within 0.5 LSB | 0.161 LSB | 0.153 LSB | 0.209 LSB | **1.49 LSB** | transistors, extracted array | threshold |
-| Codes 10 to 16 and 26 to 32, each from its own code centre | none missing | none | none | none | **7 missing** | transistors, extracted array | low_codes, `signoff sim` at each corner on these sources |
-| Model's transitions against the transistors' | within 0.25 LSB | 0.239 LSB | | | 1.59 LSB (recorded, `doc/runs/agree_ff_low.txt`) | model and transistors | agree |
+| Every decision's threshold against its node, common offset removed | within 0.25 LSB | 0.168 LSB | 0.113 LSB | 0.215 LSB | 0.179 LSB | transistors, extracted array | threshold |
+| Transitions at the multiples of 16 LSB and at 8, 127, 128, 129 and 248 LSB, common offset removed | within 0.5 LSB | 0.191 LSB | 0.175 LSB | 0.211 LSB | 0.223 LSB | transistors, extracted array | threshold |
+| Codes 10 to 16 and 26 to 32, each from its own code centre | none missing | none | none | none | none | transistors, extracted array | low_codes |
+| Model's transitions against the transistors' | within 0.25 LSB | **0.255 LSB** | | | 0.298 LSB (recorded, `doc/runs/agree_ff_low.txt`) | model and transistors | agree |
 
-At ff_low codes 14, 15, 29, 30 and 31 are missing. Each top of the array leaks through its off switches there
-(design notes, Top side), and transitions 16 and 32 move down by several LSB: the code centres 13.5 to 15.5 LSB
-convert to 16 and 28.5 to 31.5 LSB to 32 (low_codes run), and a slow ramp never gives the five codes. Only the
-nine inputs of the code-error row read right at ff_low. The model leaves this leakage out, so its 100% of
-samples without a missing code at ff_low does not hold for the transistors. The SNDR includes the comparator's
-noise, which is an estimate from `.noise` (462 uV rms a preamp at tt, 398 uV at ss, 518 uV at ff and ff_low),
+No code is missing at any corner in the low_codes run, and each top of the array moves by at most 0.033 LSB
+over its longest hold at every corner (`doc/runs/top_leak.md`). The SNDR includes the comparator's
+noise, which is an estimate from `.noise` (307 uV rms a preamp at tt, 238 uV at ss, 372 uV at ff, 383 uV at
+ff_low),
 kT/C of every sampled group, each path's trip point and the difference between the paths, and the systematic
 threshold errors of the drawn array. The model's parameters at each corner, and how it gets them, are in
 `doc/model.md`.
 
 The controller's figures come from the stock OpenROAD flow on sky130_fd_sc_hd (`flow` bench,
-`doc/runs/flow.md`): setup slack 0.000 ns and hold slack +0.235 ns over the slow and fast corners with a 5%
-derate, no routing violation, and a largest clock-to-output of 3.9 ns at ss, which the whole-converter runs use.
+`doc/runs/flow.md`): setup slack +0.069 ns and hold slack +0.254 ns over the slow and fast corners with a 5%
+derate, no routing violation, and a largest clock-to-output of 3.82 ns at ss; the whole-converter runs use
+3.9 ns, the figure of an earlier routing.
 
 ## Linearity and spectrum
 
 The plots below are the model's typical sample at tt, the one with the median SNDR of its 200 samples, from
-`make datasheet-plots` on the sources of 776aa51 (DNL and INL from a ramp of 32 points an LSB without noise,
+`make datasheet-plots` on the sources of fde0594 (DNL and INL from a ramp of 32 points an LSB without noise,
 end-point line). Over the 200 samples at every corner no code is missing with either search.
 
 ![DNL and INL](plots/dnl_inl_tt.png)
@@ -101,17 +101,18 @@ from `signoff sim signoff/gist_sar.toml wake --corner tt` on the same sources, w
 
 ## Power
 
-At tt the converter draws 139.7 uW from vdda and vref at 2 MS/s with a full-scale 0.45 MHz sine: comparator
-106.4 uW (two preamps of two stages, both running), drivers 6.6 uW from vdda and 13.6 uW from vref, bias 7.3 uW,
-array 1.1 uW from vdda and 3.1 uW from vref, bootstrap 1.4 uW. The logic supply dvdd is not counted. In
-power-down at ff and 85 C the whole draws 0.161 uA.
+At tt the converter draws 169.2 uW from vdda and vref at 2 MS/s with a full-scale 0.45 MHz sine: comparator
+104.6 uW (two preamps of two stages, both running), drivers 8.5 uW from vdda and 38.9 uW from vref (the plates,
+and the tops' reset in each first tracking cycle), bias 14.5 uW (with the two current copies that feed vcm),
+array 1.3 uW, bootstrap 1.4 uW. The logic supply dvdd is not counted. In power-down at ff and 85 C the whole
+draws 0.163 uA.
 
 ![Power by block](plots/power_tt.png)
 
 ## Area
 
-The capacitor array is drawn (`tools/draw_array.py`), 44,009 um², and so is the comparator
-(`tools/draw_comp.py`), 5,848 um², each clean in KLayout and Magic DRC and matched in netgen LVS
+The capacitor array is drawn (`tools/draw_array.py`), 47,050 um², and so is the comparator
+(`tools/draw_comp.py`), 6,361 um², each clean in KLayout and Magic DRC and matched in netgen LVS
 (`signoff run signoff/sar_array.toml`, `signoff run signoff/sar_comp.toml`). The routed controller is 194.9 um
 square (37,969 um² of die, 15,750 um² of cells). The bootstrap, drivers and bias are not drawn yet, so the
 macro's total area is not known.
@@ -122,11 +123,10 @@ macro's total area is not known.
 
 Listed in `signoff/pending`:
 
-- the largest voltage across a thin-oxide device of the bootstrap is 2.23 V at ff against 1.98 V (2.10 V at tt,
-  1.97 V at ss, 1.95 V at ff_low), with three recorded attempts in `doc/design_notes.md`;
-- at ff_low codes 14, 15, 29, 30 and 31 are missing, and the thresholds (1.02 LSB) and the transitions
-  (1.49 LSB) miss the project's own rows, from leakage of the array's tops, with three recorded attempts on the
-  present top side;
+- the largest voltage across a thin-oxide device of the bootstrap is 2.22 V at ff against 1.98 V (2.09 V at tt,
+  1.96 V at ss, 1.93 V at ff_low), with three recorded attempts in `doc/design_notes.md`;
+- the model's transitions lie 0.255 LSB from the transistors' at tt against the project's own 0.25 LSB, at
+  transition 248 alone;
 - the whole converter still simulates the comparator's schematic, because the drawn comparator's secondary
   preamp does not recover from saturation by the first re-check's strobe.
 

@@ -259,7 +259,7 @@ shown the comparator's own mechanisms (the failures below), not before any simul
 | First connection of a top to the comparator | D1 to D12 | 0 | each input device sits on its top from the sampling instant on |
 | The join node meeting the tops at D13 | D13 | 0 at the threshold | `top` arrives from the reset bus, on vcm like both tops at the threshold |
 | Channel charge of the two join switches | D13 | 0.03 | 2 x 0.94 fC into 13.6 pF at tt, 11.6 pF at ff |
-| Reset, park and junction charges of the array with 4 fF of comparator and wire on each top and reference | D1 to D12 | 0.10 to 0.18 spread | the array alone on its extracted netlist (`array_threshold`): 0.136, 0.104, 0.180 and 0.146 LSB at tt, ss, ff and ff_low |
+| Reset, park and junction charges of the array with 4 fF of comparator and wire on each top and reference | D1 to D12 | 0.10 to 0.18 spread | the array alone on its extracted netlist (`array_threshold`): 0.136, 0.101, 0.172 and 0.138 LSB at tt, ss, ff and ff_low |
 | Comparator offset difference between the paths, nominal | re-checks against main decisions | 0.1 | symmetric schematic; `comp_offset` without mismatch puts both paths within its 1.2 mV step, and the drawn comparator within 0.6 mV |
 | The other preamp's state seen through a shared reference | every decision | 0 | one reference capacitor a preamp; a shared `ref` moved by up to 1.5 mV (0.3 LSB) |
 | Latch memory of the last decision or path | every decision | 0 | pair drains reset with the latch; see the failures below |

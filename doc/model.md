@@ -27,6 +27,11 @@ join node `top` is held on the reset bus by `xnrst` (gate `nrst_b`, driven from 
 become one group with the charge that each of them brought. No charge passes between the arrays before D13,
 and each section top's capacitance to ground and to every other net is in the model.
 
+The tops and references sample vcm, which `sar_bias` makes. The equations are linear in every voltage, so the
+model resets the tops to vref instead: a common level moves every top and reference alike and leaves every
+residue as it is. The capacitances, which do depend on the level, are taken with the tops at vcm, as the array
+deck reads it, and the model prints that level.
+
 ## Comparator
 
 Each array's top carries its own preamp's input device, and each preamp has its own reference sample. Main
@@ -52,21 +57,21 @@ path's trip point moves its own decisions only.
 
 | Parameter | Block run (`model/blocks.py`, decks in `model/decks/`) | At tt |
 |---|---|---|
-| K and G | AC run of the array's flat netlist, every top net and plate on its own source, every switch off, each top net driven in turn at 1 MHz | `tm` 164.0 fF, `ts` 290.0 fF, `top` 6.9 fF |
+| K and G | AC run of the array's flat netlist, every top net and plate on its own source, every switch off, each top net driven in turn at 1 MHz | `tm` 174.6 fF, `ts` 297.0 fF, `top` 7.7 fF |
 | units per group, switch pairs | read from the same netlist (every cap_mim_m3_1 and every switch on a junction, join or reset gate) | |
 | unit capacitance and mismatch | sixteen 5 um by 5 um units with `.param MC_MM_SWITCH=1`, seeds 11 to 13 | 53.05 fF, 0.089% |
-| comparator trip points | both tops ramped together over 20 mV about vcm at 0.625 mV a strobe through the offset storage, down and up on the main path, then down and up on the secondary after the latch has moved to it in reset; five seeds (21 to 25). Each way up strobes between the steps of its way down, so a trip point lands on a 0.31 mV grid, within 0.16 mV, and the secondary's sweep starts a whole number of cycles after the main's, so both paths share that grid. A path whose seeds all land on one grid point fails the run | sigma 0.14 mV main, 0.44 mV secondary; their difference -0.69 mV mean, 0.46 mV sigma |
-| comparator noise and input capacitance | `.noise` of the main preamp and AC of each of the four inputs, the latch in reset on the main path | 462 uV rms a preamp, 2.07 fF on each input |
+| comparator trip points | both tops ramped together over 20 mV about vcm at 0.625 mV a strobe through the offset storage, down and up on the main path, then down and up on the secondary after the latch has moved to it in reset; five seeds (21 to 25). Each way up strobes between the steps of its way down, so a trip point lands on a 0.31 mV grid, within 0.16 mV, and the secondary's sweep starts a whole number of cycles after the main's, so both paths share that grid. A path whose seeds all land on one grid point fails the run | sigma 0.52 mV main, 0.52 mV secondary; their difference +0.38 mV mean, 0.34 mV sigma |
+| comparator noise and input capacitance | `.noise` of the main preamp and AC of each of the four inputs, the latch in reset on the main path | 307 uV rms a preamp, 1.92 fF on each input |
 | wire loads on `tm`, `ts`, `ref` and `refs` | read from the analog top `spice/gist_sar.spice`; a missing one fails the run | 2 fF each |
-| systematic error of each decision | the array with its switches and the comparator on the array row's path to code 127 (`model/decks/array_steps.sp`), the join open and the latch moved to the secondary for D3, the residue read on `tm` against `ref` and at D3 on `ts` against `refs`; the re-checks D5 to D11 on a second path, near 170 LSB, on which every main decision toggles (`model/decks/array_rechecks.sp`, typed out by `make_array_rechecks.py` from the search in `model/search.py`), read on `ts` against `refs`; each less the charge model on the same path | @STEPS@ |
+| systematic error of each decision | the array with its switches and the comparator on the array row's path to code 127 (`model/decks/array_steps.sp`), the join open and the latch moved to the secondary for D3, the residue read on `tm` against `ref` and at D3 on `ts` against `refs`; the re-checks D5 to D11 on a second path, near 170 LSB, on which every main decision toggles (`model/decks/array_rechecks.sp`, typed out by `make_array_rechecks.py` from the search in `model/search.py`), read on `ts` against `refs`; each less the charge model on the same path | -0.09 to +0.27 LSB |
 
 The array netlist is the one that the sign-off simulates (`$SIGNOFF_NETLIST` of a command bench with
 `cell = "sar_array"`, the extracted array). The model reads the comparator and the analog top from `spice/`, their
 schematics, because a command bench names one cell; the whole-converter benches simulate the drawn comparator's
 extraction. The comparator's noise is
 an estimate from `.noise` (ngspice's devices are silent in transient), and every output of the model says so.
-The figures at tt above are those of the model bench at tt in the clean-clone CI run of 776aa51 on 2026-12-25 (extracted array, schematic comparator).
-With them the charge-sharing factor is 0.67 at D1, 0.76 at the D3 re-check and 0.88 at D13 (design review C4).
+The figures at tt above are those of the model bench at tt in the clean-clone CI run of fde0594 on 2026-12-26 (extracted array, schematic comparator).
+With them the charge-sharing factor is 0.63 at D1, 0.74 at the D3 re-check and 0.88 at D13 (design review C4).
 
 Each compared top carries its comparator input device and its wire permanently: `tm` and `ts` one preamp input
 each, `ref` and `refs` one reference input each. `top` carries only the join switches and its reset, and it
@@ -82,7 +87,7 @@ charge and the meeting of the two preamps' inputs on the joined tops.
 
 kT/C enters as charge noise of sqrt(kT C) on every group of nets that leaves a reset (each section, `ref` and
 `refs` at the sampling instant, and `top` when its reset opens at D13), with C that group's own capacitance.
-`top` leaves its reset with the charge that it held at vref beside the plates of the cycle before; when its
+`top` leaves its reset with the charge that it held on the reset bus beside the plates of the cycle before; when its
 reset opens against the moving plates is not modelled, and its coupling to `tm` and `ts` is about 0.1 fF.
 
 The model also leaves out any drift of the stored offsets within a conversion, since the trip points come from

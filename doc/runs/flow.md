@@ -37,7 +37,7 @@ router's last pass, read from its DRC report and checked against its log.
 | Port | Constraint | Reason |
 |---|---|---|
 | clk | period 31.25 ns | 32 MHz |
-| q | input delay 26.0 ns max, 18.4 ns min | latch strobe 23.05 ns plus decision 2.95 ns at ss, strobe alone at ff, on the extracted comparator (comp_decide) |
+| q | input delay 26.1 ns max, 18.4 ns min | latch strobe 23.08 ns plus decision 2.95 ns at ss, strobe alone at ff (18.40 ns), on the extracted comparator (comp_decide) |
 | rst_n, pd | input delay 5 ns max, 0 ns min | no phase to clk, so the budget only bounds their wires to the reset pins and the synchroniser |
 | every output | output delay 28.75 ns max, 0 ns min | valid 2.5 ns after the rising edge, as the analog benches assume |
 | rst | the same budget after the falling edge too | the resets open on the falling edge that ends cycle 2 |
