@@ -106,10 +106,15 @@ schematic):
 | comparator noise of one preamp, estimate from .noise (uV rms) | 307 | 238 | 372 | 383 | 600 |
 | comparator capacitance on each top (fF) | 1.92 | 1.92 | 1.97 | 2.00 | 2.8 |
 | comparator trip point, larger path, five samples at tt (mV) | 0.80, -0.40, 0.20, 0.20, -0.40 | | | | within 30 |
-| largest thin-oxide stress (V) | 2.09 | 1.96 | 2.22 | 1.93 | 1.98, not met at tt and ff |
+| largest thin-oxide stress of the bootstrap's main switch and vbus legs (V) | 2.09 | 1.96 | 2.22 | 1.93 | 1.98, not met at tt and ff |
 | bottom-plate error at the sampling instant (LSB) | 0.046 | 0.038 | 0.060 | 0.062 | 0.25 |
 | driver leakage in power-down (uA) | 0.0002 | 0.0002 | 0.0026 | 0.0027 | 0.5 |
 | path select and D13 join, smallest gap (ps) / time (ns) | 1033 / 1.53 | 1480 / 2.25 | 770 / 1.14 | 1169 / 1.66 | 150 / 3 |
+
+The stress row scans only the bootstrap's main switch and its vbus legs. Devices elsewhere also pass 1.98 V in
+sub-nanosecond transients on every conversion or wake-up, at tt and at ff: in the drivers' sts delay chain, at
+the bias start-up device and at the array's junction switches (seen on the sources before the tops moved to
+vcm, and not scanned since). They are not in the row's figure.
 
 On the drawn comparator (`signoff sim` with its layout key, run of 2026-12-26) the strobe is 19.7, 23.1, 18.4
 and 19.1 ns and the decision 2.0, 2.9, 1.5 and 2.0 ns at tt, ss, ff and ff_low, which sets the routed

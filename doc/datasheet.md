@@ -26,7 +26,7 @@ says otherwise the figures come from the sign-off runs of the clean-clone `.ci/r
 | vin | input | analog input, sampled on the bottom plates during cycles 0 to 2 |
 | clk | input | 32 MHz clock, 50% duty |
 | rst_n | input | asynchronous reset, active low |
-| pd | input | power-down, active high, synchronised in two stages |
+| pd | input | power-down, active high, synchronised in two stages: it takes effect at the second rising clk edge after it rises, so clk must run until then; it may stop afterwards |
 | dout[7:0] | output | code, valid while dvalid is high |
 | dvalid | output | high for one cycle after each conversion |
 
@@ -128,7 +128,10 @@ Listed in `signoff/pending`:
 - the model's transitions lie 0.255 LSB from the transistors' at tt against the project's own 0.25 LSB, at
   transition 248 alone;
 - the whole converter still simulates the comparator's schematic, because the drawn comparator's secondary
-  preamp does not recover from saturation by the first re-check's strobe.
+  preamp does not recover from saturation by the first re-check's strobe. On the drawn comparator 127.5 LSB
+  converts to 128, so code 127 is missing: at tt on the present drawn cell (threshold bench with the
+  comparator's layout, run of 2026-12-26), and at tt, ss and ff on the drawn cell before its input pairs became
+  lvt. The model's missing-code and SNDR rows hold for the comparator's schematic, not for the drawn cell.
 
 The controller's rst_n is released into its flip-flops without a synchroniser (design notes, Controller).
 

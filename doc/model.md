@@ -67,9 +67,8 @@ path's trip point moves its own decisions only.
 
 The array netlist is the one that the sign-off simulates (`$SIGNOFF_NETLIST` of a command bench with
 `cell = "sar_array"`, the extracted array). The model reads the comparator and the analog top from `spice/`, their
-schematics, because a command bench names one cell; the whole-converter benches simulate the drawn comparator's
-extraction. The comparator's noise is
-an estimate from `.noise` (ngspice's devices are silent in transient), and every output of the model says so.
+schematics, because a command bench names one cell; the whole-converter benches simulate the comparator's
+schematic too (`signoff/gist_sar.toml`). The comparator's noise is an estimate from `.noise` (ngspice's devices are silent in transient), and every output of the model says so.
 The figures at tt above are those of the model bench at tt in the clean-clone CI run of fde0594 on 2026-12-26 (extracted array, schematic comparator).
 With them the charge-sharing factor is 0.63 at D1, 0.74 at the D3 re-check and 0.88 at D13 (design review C4).
 
