@@ -128,35 +128,37 @@ changed) all hold but the bootstrap's stress at ff with resistors and capacitors
 
 ### Sign-off time
 
-The whole `.ci/run` on a clean clone of 776aa51 (packages, builds, pytest, the controller's benches and the three
-sign-offs, with the sign-off's default of every core), on this 8-core machine on 2026-12-25, took 1,565 s of wall
-time and 7,671 s of CPU (user plus system), 127.9 CPU-minutes. That is over the ceiling of 120 CPU-minutes, so on
-a machine with two cores of this speed CI would take about 64 minutes, and on one three times slower it would not
-fit CI's 120 minutes. gist_sar's spec took 1,121 s of wall time and its three planted faults 391 s; sar_array
-and sar_comp took under a minute together. Before the fourth corner, the split top side and the transition runs
-(3b2c3e7) the same run took 6,167 s of CPU.
+The whole `.ci/run` on a clean clone of e62ba70 (packages, builds, pytest, the controller's benches and the three
+sign-offs, with the sign-off's default of every core), on this 8-core machine on 2026-12-26 with nothing else
+running, took 2,548 s of wall time and 13,152 s of CPU (user plus system, `/usr/bin/time -v`), 219.2
+CPU-minutes. That is far over the ceiling of 120 CPU-minutes: on a machine with two cores of this speed CI would
+take about 110 minutes, at the edge of CI's 120, and on a slower one it would not fit (`signoff/pending`,
+ci_cpu). gist_sar's spec took 1,525 s of wall time and its three planted faults 851 s; sar_array and sar_comp
+took about two minutes together. The run of 776aa51 on 2026-12-25, before the low_codes bench, vcm and the
+re-check deck, took 7,671 s of CPU.
 
 CPU of the benches in that run, from ngspice's analysis time of each run and the flow's own count:
 
 | Bench | Runs | CPU (min) |
 |---|---|---|
-| convert | tt, five mismatch samples, ss, ff, ff_low | 33.1 |
-| threshold | two transients at each of four corners | 15.9 |
-| flow | one | 13.3 |
-| agree | convert and threshold decks at tt, beside the model | 9.6 for the transistor runs |
-| wake | four corners | 5.5 |
+| convert | tt, five mismatch samples, ss, ff, ff_low | 27.5 |
+| threshold | two transients at each of four corners | 27.1 |
+| low_codes | four corners | 19.0 |
+| flow | one | 9.0 |
+| agree | convert and threshold decks at tt, beside the model | 8.9 for the transistor runs |
+| wake | four corners | 4.7 |
 | power, pd | tt, ff | 2.2 |
-| model | four corners, and once more at tt for the planted comparator fault | no count kept; 8.2 to 8.7 min of wall time a corner on the loaded machine, an upper bound |
+| model | four corners, and once more at tt for the planted comparator fault | no count kept |
 
 The rest went to the block benches, the drawn blocks' DRC, LVS and extraction, the builds, pytest and the
-sign-off's own work. The cuts to come are the convert runs (each whole-converter transient of 4.55 us
-now takes about 220 s, against 170 s before the second preamp) and the model's block runs, which every corner
-repeats.
+sign-off's own work. The cuts to come are the whole-converter runs (convert, threshold and low_codes, each
+transient of 4.55 us or more) and the model's block runs, which every corner repeats.
 
-The whole converter simulates 68 MOSFETs in the extracted array (its switches are drawn as fingers of at most
-4 um), 13 in the bias, 15 in the bootstrap, the comparator's 123 devices and the drivers' 366, and the array's 324
-MIM units (64 of them dummies); the tt convert run of the clean-clone CI simulated 4.55 us in 243 s of analysis
-time, about 54 s per simulated microsecond, with other runs beside it on the machine. The earlier cut of the whole-converter benches comes from three settings, each checked against the
+The whole converter simulates 92 MOSFETs in the extracted array (its switches are drawn as fingers of at most
+4 um), 39 in the bias (18 of them vcm's decap), 15 in the bootstrap, the comparator's 131 devices and the drivers'
+376, and the array's 324 MIM units (64 of them dummies); the tt convert run of the clean-clone CI of e62ba70
+simulated 4.55 us in 176 s of analysis time, about 39 s per simulated microsecond, with other runs beside it on
+the machine. The earlier cut of the whole-converter benches comes from three settings, each checked against the
 residue and threshold benches before it was taken (`doc/runs/residue_settings_ss.md`): KLU and a 1 ns step
 limit in the whole-converter decks, `set xtrtol=7` in their control sections (ngspice otherwise lowers its
 truncation-error factor to 1 for the whole circuit because of the bridges), and the bottom-plate couplings
@@ -175,7 +177,7 @@ make test      # pytest, the controller bench and reset test, and signoff run on
 ```
 
 `make test` is the project's test command and what `.ci/run` runs after building from source. The whole
-`.ci/run` takes about 128 CPU-minutes and 26 minutes on 8 cores (Results, Sign-off time).
+`.ci/run` takes about 219 CPU-minutes and 42 minutes on 8 cores (Results, Sign-off time).
 
 `make convert` prints the figures of the typical run and of five mismatch samples, and then one line a
 conversion of the typical run (`input 8: 153.50 LSB gives code 153 ...`), the re-checks of every conversion and
