@@ -186,31 +186,28 @@ def array_capacitances(corner, parsed, level):
     return total, coupling, to_plate
 
 
+def residue_run(corner, template, prefix, count):
+    """Run a residue deck; return {cycle: (r1, r2)} from its `PREFIXcycle C: residue1 .. residue2 ..` lines and the
+    level that the tops and references sampled (V). A missing line or an implausible level fails."""
+    name = template.removesuffix(".sp")
+    text = simulate(corner, name, render(template, HEADER=corner.header, NETLIST=corner.netlist))
+    found = re.findall(rf"^{prefix}cycle ({NUMBER}): residue1 ({NUMBER}) residue2 ({NUMBER}) strobe ({NUMBER}) ns",
+                       text, re.MULTILINE)
+    if len(found) != count:
+        raise BlockError(f"{name}: {len(found)} cycles read, expected {count}")
+    level = printed(text, "vcm_level")
+    if not 0.5 < level < corner.vref:
+        raise BlockError(f"{name}: the tops sampled {level} V")
+    return {int(float(cycle)): (float(r1), float(r2)) for cycle, r1, r2, _ in found}, level
+
+
 def array_steps(corner):
     """Residue on the compared top at each strobe of the array's own path, for the two inputs that read each
     decision, {cycle: (r1, r2)}, and the level that the tops and references sampled (V)."""
-    deck = render("array_steps.sp", HEADER=corner.header, NETLIST=corner.netlist)
-    text = simulate(corner, "array_steps", deck)
-    found = re.findall(rf"^cycle ({NUMBER}): residue1 ({NUMBER}) residue2 ({NUMBER}) strobe ({NUMBER}) ns",
-                       text, re.MULTILINE)
-    if len(found) != 8:
-        raise BlockError(f"array_steps: {len(found)} cycles read, expected 8")
-    level = printed(text, "vcm_level")
-    if not 0.5 < level < corner.vref:
-        raise BlockError(f"array_steps: the tops sampled {level} V")
-    return {int(float(cycle)): (float(r1), float(r2)) for cycle, r1, r2, _ in found}, level
+    return residue_run(corner, "array_steps.sp", "", 8)
 
 
 def array_rechecks(corner):
     """Residue on ts at the strobes of the re-checks D5 to D11 on the path that re-checks at every chance
     (model/decks/array_rechecks.sp), for its two inputs, {cycle: (r1, r2)}."""
-    deck = render("array_rechecks.sp", HEADER=corner.header, NETLIST=corner.netlist)
-    text = simulate(corner, "array_rechecks", deck)
-    found = re.findall(rf"^alternating cycle ({NUMBER}): residue1 ({NUMBER}) residue2 ({NUMBER}) strobe ({NUMBER}) ns",
-                       text, re.MULTILINE)
-    if len(found) != 4:
-        raise BlockError(f"array_rechecks: {len(found)} cycles read, expected 4")
-    level = printed(text, "vcm_level")
-    if not 0.5 < level < corner.vref:
-        raise BlockError(f"array_rechecks: the tops sampled {level} V")
-    return {int(float(cycle)): (float(r1), float(r2)) for cycle, r1, r2, _ in found}
+    return residue_run(corner, "array_rechecks.sp", "alternating ", 4)[0]
