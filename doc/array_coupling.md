@@ -158,7 +158,7 @@ the same path gave 0.169, 0.205 and 0.187 LSB at tt, ss and ff.
 
 ## What was run
 
-`signoff run signoff/sar_array.toml` took 75 s for its spec row and under 10 s for the rest in the CI run of fde0594. It passes drc (KLayout and Magic), lvs,
+`signoff run signoff/sar_array.toml` took 75 s for its spec row and under 10 s for the rest in the CI run of fde0594 (96 s for the spec row in that of 678c239). It passes drc (KLayout and Magic), lvs,
 pex and the `threshold_error` row at tt, ss, ff and ff_low. Magic's extraction log of that run has no "device missing terminal" warning.
 
 The planted fault `array_swapped_straps` (`tests/faults/array_swapped_straps.patch`) places the plate bus
