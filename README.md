@@ -73,7 +73,7 @@ a schematic. Rows not met are listed in `signoff/pending`.
 | thresholds (the project's own) | within 0.25 LSB | 0.168, 0.113, 0.215, 0.179 LSB | threshold | transistors, extracted array |
 | transitions (the project's own) | within 0.5 LSB | 0.191, 0.175, 0.211, 0.223 LSB | threshold | transistors, extracted array |
 | low_codes, codes 10 to 16 and 26 to 32 (the project's own) | none missing | none at every corner | low_codes | transistors, extracted array |
-| wake | at most 2 us (stretch 1 us) | 0.569 us, the first code, at every corner | wake | transistors, extracted array |
+| wake | at most 2 us (stretch 1 us) | 0.569 us at 128.5 LSB, the first code, at every corner (datasheet, Wake-up: at ff_low the stretch is not met for inputs just under 16 and 32 LSB) | wake | transistors, extracted array |
 | power | at most 250 uW | 169.2 uW at tt | power | transistors, extracted array |
 | pd_current | at most 2 uA | 0.163 uA at ff | pd | transistors, extracted array |
 | bias_startup | at most 1.5 us | 0.115, 0.119, 0.105, 0.102 us | startup | transistors |

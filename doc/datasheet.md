@@ -49,7 +49,7 @@ says otherwise the figures come from the sign-off runs of the clean-clone `.ci/r
 | Code error, five mismatch samples at tt | within 1 LSB | 0 LSB in every sample | | | | transistors, extracted array | convert |
 | Offset error before trim (reported) | | 0 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, extracted array | convert |
 | Gain error before trim (reported) | | 0% | 0% | 0% | 0% | transistors, extracted array | convert |
-| Power-down release to the first code within 1 LSB | at most 2 us (stretch 1 us) | 0.569 us | 0.569 us | 0.569 us | 0.569 us | transistors, extracted array | wake |
+| Power-down release to the first code within 1 LSB, input 128.5 LSB | at most 2 us (stretch 1 us) | 0.569 us | 0.569 us | 0.569 us | 0.569 us | transistors, extracted array | wake |
 | Analog supply plus reference power at 2 MS/s | at most 250 uW | 169.2 uW | | | | transistors, extracted array | power |
 | Supply plus reference current in power-down | at most 2 uA | | | 0.163 uA (85 C) | | transistors, extracted array | pd |
 | Samples with no missing code, redundant search, of 200 | at least 95% | 100% | 100% | 100% | 100% | model | model |
@@ -93,8 +93,13 @@ end-point line). Over the 200 samples at every corner no code is missing with ei
 ## Wake-up
 
 After pd falls with the bias nodes discharged, the bias line rises about 60 ns later, once the two-stage
-synchroniser releases `pda`, and settles within about 0.1 us. The first conversion already gives its settled
-code, 0.57 us after the release at every corner. The plot is
+synchroniser releases `pda`, and settles within about 0.1 us. At an input of 128.5 LSB, the one the wake run
+converts, the first conversion already gives its settled code, 0.569 us after the release at every corner. At
+ff_low the first conversion after a power-down samples vcm while it is still at vref, so inputs just under 16
+and 32 LSB can read 16 or 32, and their first good code is the second conversion's. The stretch wake-up of
+1 us is then not met at ff_low; the binding 2 us is. These codes come from whole-converter runs at ff_low at
+14.5, 15.5, 29.5, 30.5 and 31.5 LSB held through the release, which are not among the sign-off runs; the wake
+run itself converts 128.5 LSB alone. The plot is
 from `signoff sim signoff/gist_sar.toml wake --corner tt` on the same sources, with the bias line saved.
 
 ![Wake-up codes](plots/wake_tt.png)
