@@ -128,27 +128,27 @@ changed) all hold but the bootstrap's stress at ff with resistors and capacitors
 
 ### Sign-off time
 
-The whole `.ci/run` on a clean clone of 678c239 (packages, builds, pytest, the controller's benches and the three
+The whole `.ci/run` on a clean clone of 435eec6 (packages, builds, pytest, the controller's benches and the three
 sign-offs, with the sign-off's default of every core), on this 8-core machine on 2026-12-26 with nothing else
-running, took 2,691 s of wall time and 13,814 s of CPU (user plus system, `/usr/bin/time -v`), 230.2
+running, took 2,370 s of wall time and 12,527 s of CPU (user plus system, `/usr/bin/time -v`), 208.8
 CPU-minutes. That is far over the ceiling of 120 CPU-minutes: on a machine with two cores of this speed CI would
-take about 115 minutes, at the edge of CI's 120, and on a slower one it would not fit (`signoff/pending`,
-ci_cpu). gist_sar's spec took 1,586 s of wall time and its three planted faults 916 s; sar_array and sar_comp
-took about two and a half minutes together. An earlier run of the same benches (e62ba70) took 219.2
-CPU-minutes, so the figure moves by about 5% from run to run. The run of 776aa51 on 2026-12-25, before the low_codes bench, vcm and the
-re-check deck, took 7,671 s of CPU.
+take about 105 minutes, close to CI's 120, and on a slower one it would not fit (`signoff/pending`,
+ci_cpu). gist_sar's spec took 1,434 s of wall time and its three planted faults 784 s; sar_array and sar_comp
+took under two minutes together. The runs of 678c239 and e62ba70, on the same benches, took 230.2 and 219.2
+CPU-minutes, so the figure moves by about 10% from run to run. The run of 776aa51 on 2026-12-25, before the
+low_codes bench, vcm and the re-check deck, took 7,671 s of CPU.
 
 CPU of the benches in that run, from ngspice's analysis time of each run and the flow's own count:
 
 | Bench | Runs | CPU (min) |
 |---|---|---|
-| convert | tt, five mismatch samples, ss, ff, ff_low | 33.0 |
-| threshold | two transients at each of four corners | 23.1 |
-| low_codes | four corners | 18.8 |
-| flow | one | 10.0 |
-| agree | convert and threshold decks at tt, beside the model | 8.9 for the transistor runs |
-| wake | four corners | 7.3 |
-| power, pd | tt, ff | 3.2 |
+| convert | tt, five mismatch samples, ss, ff, ff_low | 29.6 |
+| threshold | two transients at each of four corners | 20.2 |
+| low_codes | four corners | 16.2 |
+| flow | one | 9.0 |
+| agree | convert and threshold decks at tt, beside the model | 8.8 for the transistor runs |
+| wake | four corners | 5.7 |
+| power, pd | tt, ff | 3.1 |
 | model | four corners, and once more at tt for the planted comparator fault | no count kept |
 
 The rest went to the block benches, the drawn blocks' DRC, LVS and extraction, the builds, pytest and the
@@ -157,8 +157,8 @@ transient of 4.55 us or more) and the model's block runs, which every corner rep
 
 The whole converter simulates 92 MOSFETs in the extracted array (its switches are drawn as fingers of at most
 4 um), 39 in the bias (18 of them vcm's decap), 15 in the bootstrap, the comparator's 131 devices and the drivers'
-376, and the array's 324 MIM units (64 of them dummies); the tt convert run of the clean-clone CI of 678c239
-simulated 4.55 us in 230 s of analysis time, about 51 s per simulated microsecond, with other runs beside it on
+376, and the array's 324 MIM units (64 of them dummies); the tt convert run of the clean-clone CI of 435eec6
+simulated 4.55 us in 188 s of analysis time, about 41 s per simulated microsecond, with other runs beside it on
 the machine. The earlier cut of the whole-converter benches comes from three settings, each checked against the
 residue and threshold benches before it was taken (`doc/runs/residue_settings_ss.md`): KLU and a 1 ns step
 limit in the whole-converter decks, `set xtrtol=7` in their control sections (ngspice otherwise lowers its
@@ -178,7 +178,7 @@ make test      # pytest, the controller bench and reset test, and signoff run on
 ```
 
 `make test` is the project's test command and what `.ci/run` runs after building from source. The whole
-`.ci/run` takes about 230 CPU-minutes and 45 minutes on 8 cores (Results, Sign-off time).
+`.ci/run` takes about 210 CPU-minutes and 40 minutes on 8 cores (Results, Sign-off time).
 
 `make convert` prints the figures of the typical run and of five mismatch samples, and then one line a
 conversion of the typical run (`input 8: 153.50 LSB gives code 153 ...`), the re-checks of every conversion and
