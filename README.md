@@ -134,7 +134,7 @@ running, took 2,370 s of wall time and 12,527 s of CPU (user plus system, `/usr/
 CPU-minutes. That is far over the ceiling of 120 CPU-minutes: on a machine with two cores of this speed CI would
 take about 105 minutes, close to CI's 120, and on a slower one it would not fit (`signoff/pending`,
 ci_cpu). gist_sar's spec took 1,434 s of wall time and its three planted faults 784 s; sar_array and sar_comp
-took under two minutes together. The runs of 678c239 and e62ba70, on the same benches, took 230.2 and 219.2
+took about two minutes together. The runs of 678c239 and e62ba70, on the same benches, took 230.2 and 219.2
 CPU-minutes, so the figure moves by about 10% from run to run. The run of 776aa51 on 2026-12-25, before the
 low_codes bench, vcm and the re-check deck, took 7,671 s of CPU.
 

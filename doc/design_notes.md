@@ -345,6 +345,16 @@ SNDR at ff was 44.2 dB; now 0.62 mV and 47.0 dB.
 running level with a 300 ns time constant, and the pd bench at ff read 10 uA from vref in its window. The
 switch is 8 um wide.
 
+**The first conversion after power-down at ff_low.** The hold switch leaves vcm at vref, and the diode only
+draws while converting, so the first tracking after a release samples vcm near 1.21 V and vcm reaches its
+0.84 V only from the second conversion on. At ff_low the tops leak through their off lvt switches for that one
+conversion, as before they moved to vcm: in whole-converter runs outside the sign-off set, 14.5, 15.5, 29.5,
+30.5 and 31.5 LSB first read 16, 16, 32, 32 and 32 and then their own codes. The wake bench converts 128.5 LSB
+alone and the low_codes bench keeps pd low, so neither saw it. No fix is taken: the binding wake row (2 us)
+holds with the second conversion, and only the stretch 1 us is missed at those inputs (datasheet, Wake-up).
+Bringing vcm to its level before the first tracking, for instance by letting the diode draw from the release
+until the first conversion, has not been tried.
+
 **Gate capacitance near threshold.** The first decap was standard-Vt nfets 20 um long: at vcm they sat near
 their threshold, and the long channel could not follow a conversion's charge within nanoseconds, so 13 pF of
 gate gave about 1.7 pF. It is now lvt nfets 4 um long, strongly inverted at every corner's vcm.
